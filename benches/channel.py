@@ -17,6 +17,7 @@ import munas_sim as sim  # noqa: E402
 
 SAR_PERIOD = 40e-9
 TSTEP = "0.5n"
+XTRTOL = None
 UNTRIMMED_CODE = 16
 PEDESTAL = 40
 UNTRIMMED_OFFSET = 4 * PEDESTAL
@@ -26,6 +27,7 @@ PROBES = {
     "vin": "v(vin)",
     "vref": "v(vref)",
     "x": "v(xm.xa.xint.x)",
+    "vout": "v(xm.xa.vout)",
     "top": "v(xm.xa.top)",
     "phi2": "v(xm.xa.phi2)",
     "d9": "v(xm.d9)",
@@ -43,7 +45,8 @@ def levels(prefix, value, width, vdd):
     return {f"{prefix}{bit}": (vdd if (value >> bit) & 1 else 0.0) for bit in range(width)}
 
 
-def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, tstop=12e-6):
+def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, tstop=12e-6,
+               xtrtol=XTRTOL):
     """The whole macro on the tank. SECOND, when given, holds the trim and
     offset code set after the first conversion."""
     vdd = env["vdd"]
@@ -96,6 +99,7 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
     lines += ["", f"xm {ports} munas", "",
               ".control",
               "set num_threads=1",
+              *([f"set xtrtol={xtrtol}"] if xtrtol else []),
               "save " + probes,
               f"stop when v(done) > {vdd / 2}",
               f"tran {TSTEP} {tstop:.6g}"]
@@ -156,6 +160,13 @@ def conversion_window(time, waves, done, vdd):
     return rises, falls
 
 
+def stored_offset(exact):
+    """Offset code in quarter LSBs that a tester's mean of many noisy,
+    truncated offset conversions converges to: the exact offset less half
+    an LSB."""
+    return int(min(4095, max(0, round(4 * (exact - 0.5)))))
+
+
 def run(env, folder):
     fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
     vdd = env["vdd"]
@@ -163,8 +174,10 @@ def run(env, folder):
     figures = {}
 
     # trim on the front end alone
-    results, trim, cpu_trim = frontend.search(env, fsig, vpk, folder, neighbours=-1)
+    results, trim, cpu_trim = frontend.search(env, fsig, vpk, folder)
     figures["trim_code"] = trim
+    figures["trim_codes_run"] = len(results)
+    figures["trim_edge_ns"] = max(abs(results[trim]["peak"]), abs(results[trim]["trough"])) * 1e9
     figures["cpu_trim_s"] = cpu_trim
 
     # offset capture, tone off
@@ -176,7 +189,7 @@ def run(env, folder):
         raise sim.SimulationError("offset conversion never finished")
     raw_offset = code_at(time, waves, dones[0] + 5e-9, vdd) / 4.0
     exact_offset, lsb = fractional_raw(time, waves, dones[0], raw_offset)
-    offset_code = int(min(4095, max(0, round(4 * exact_offset))))
+    offset_code = stored_offset(exact_offset)
     figures["offset_raw"] = raw_offset
     figures["offset_exact"] = exact_offset
     figures["offset_code"] = offset_code
@@ -215,11 +228,54 @@ def run(env, folder):
     return figures
 
 
+def held_output(time, waves, done):
+    """Integrator output just before the MSB trial of the conversion that
+    ends at DONE, when the CDAC has sampled it."""
+    d9 = waves["d9"]
+    rises = sim.crossings(time, d9, 0.5 * (d9.max() + d9.min()), +1)
+    rises = rises[(rises < done) & (rises > done - 14 * SAR_PERIOD)]
+    if rises.size == 0:
+        raise sim.SimulationError("no MSB trial before done")
+    return float(np.interp(rises[0] - 2e-9, time, waves["vout"]))
+
+
+def compare_xtrtol(env, folder, xtrtol):
+    """One trimmed conversion with ngspice's own trtol for XSPICE devices
+    and one with XTRTOL set, and how far vout and the vin amplitude move."""
+    fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
+    vdd = env["vdd"]
+    folder = Path(folder)
+    _, trim, _ = frontend.search(env, fsig, vpk, folder)
+    figures = {"trim_code": trim}
+    outcome = {}
+    for tag, value in (("plain", None), ("xtrtol", xtrtol)):
+        run_folder = folder / tag
+        _, cpu = sim.run_deck(macro_deck(env, fsig, vpk, nsteps, trim, 0, False, tstop=6e-6,
+                                         xtrtol=value), run_folder, tag)
+        time, waves, dones = load(run_folder, vdd)
+        if dones.size == 0:
+            raise sim.SimulationError(f"the {tag} conversion never finished")
+        rises, falls = conversion_window(time, waves, dones[0], vdd)
+        amplitude = sim.tone_amplitude(time, waves["vin"], rises[0] - 2 / fsig, falls[-1], fsig)
+        outcome[tag] = (held_output(time, waves, dones[0]), amplitude)
+        figures[f"cpu_{tag}_s"] = cpu
+        figures[f"code_{tag}"] = code_at(time, waves, dones[0] + 5e-9, vdd) / 4.0
+    figures["vout_shift_mv"] = abs(outcome["xtrtol"][0] - outcome["plain"][0]) * 1e3
+    figures["vin_amplitude_shift_pct"] = (100.0 * abs(outcome["xtrtol"][1] - outcome["plain"][1])
+                                          / outcome["plain"][1])
+    return figures
+
+
 def main():
     env = sim.bench_environment()
     if env["fsig"] is None or env["vpk"] is None or env["nsteps"] is None:
         raise sim.SimulationError("the channel bench needs SIGNOFF_FSIG, SIGNOFF_VPK and SIGNOFF_NSTEPS")
-    figures = run(env, env["dir"])
+    if len(sys.argv) == 3 and sys.argv[1] == "--compare-xtrtol":
+        figures = compare_xtrtol(env, env["dir"], float(sys.argv[2]))
+    elif len(sys.argv) == 1:
+        figures = run(env, env["dir"])
+    else:
+        raise sim.SimulationError("usage: channel.py [--compare-xtrtol VALUE]")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

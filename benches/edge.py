@@ -15,6 +15,7 @@ import frontend  # noqa: E402
 import munas_sim as sim  # noqa: E402
 
 SPREAD_AMPLITUDES = (0.1, 0.3, 0.5)
+LINE_CODES = (0, 15, 16, 31)
 
 
 def run(env, folder):
@@ -22,7 +23,7 @@ def run(env, folder):
     folder = Path(folder)
     figures = {}
 
-    results, trim, cpu = frontend.search(env, fsig, vpk, folder, neighbours=0)
+    results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES)
     best = results[trim]
     figures["trim_code"] = trim
     figures["edge_peak_ns"] = best["peak"] * 1e9
@@ -34,9 +35,13 @@ def run(env, folder):
     # the line's span beside the delay that lands the peak edge on the peak
     need = best["line"] - best["peak"]
     figures["need_ns"] = need * 1e9
-    figures["line_code0_ns"] = results[0]["line"] * 1e9
-    figures["line_code31_ns"] = results[31]["line"] * 1e9
-    figures["line_lsb_ns"] = (results[31]["line"] - results[0]["line"]) / 31 * 1e9
+    for code in LINE_CODES:
+        figures[f"line_code{code}_ns"] = results[code]["line"] * 1e9
+    lsb = (results[31]["line"] - results[0]["line"]) / 31
+    figures["line_lsb_ns"] = lsb * 1e9
+    figures["line_bend_ns"] = max(abs(results[code]["line"] - results[0]["line"] - code * lsb)
+                                  for code in LINE_CODES) * 1e9
+    figures["codes_run"] = len(results)
     figures["span_margin_ns"] = min(need - results[0]["line"], results[31]["line"] - need) * 1e9
 
     # squarer delay against amplitude

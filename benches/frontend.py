@@ -10,7 +10,6 @@ import numpy as np
 
 import munas_sim as sim
 
-CODES = range(32)
 PERIODS_SETTLE = 2
 PERIODS_MEASURE = 2
 TSTEP = "0.1n"
@@ -148,19 +147,21 @@ def squarer_delay(time, waves, fsig, vdd):
 NAMES = ["vin", "sq", "dl", "sbp", "sbn", "sxp", "sxn", "x", "vref"]
 
 
-def sweep(env, fsig, vpk, folder, codes=CODES, tag="sweep"):
-    """Edge errors, line delay and squarer delay for every code."""
+def sweep(env, fsig, vpk, folder, codes, tag):
+    """Line delay, squarer delay, X offset and, where the line is short
+    enough to make sampling pulses, the edge errors for every code."""
     folder = Path(folder)
     _, cpu = sim.run_deck(deck(env, fsig, vpk, codes, tag), folder, "frontend_" + tag)
     results = {}
     for code in codes:
         time, waves = sim.read_wrdata(folder / f"frontend_{tag}_{code}.txt", NAMES)
         errors = edge_errors(time, waves, fsig, env["vdd"])
-        if errors is None:
-            raise sim.SimulationError(f"no sampling edge near the tone at code {code}")
+        line = line_delay(time, waves, fsig, env["vdd"])
+        usable = errors is not None and line < 0.5 / fsig
         end = time[-1] - 0.5 / fsig
-        results[code] = {"peak": errors[0], "trough": errors[1],
-                         "line": line_delay(time, waves, fsig, env["vdd"]),
+        results[code] = {"peak": errors[0] if usable else None,
+                         "trough": errors[1] if usable else None,
+                         "line": line,
                          "squarer": squarer_delay(time, waves, fsig, env["vdd"]),
                          "x_offset": sim.window_mean(time, waves["x"] - waves["vref"],
                                                      end - 2 / fsig, end)}
@@ -203,32 +204,84 @@ def squarer_delays(env, fsig, amplitudes, folder):
     return delays, cpu
 
 
-ANCHORS = (0, 16, 31)
+# ----------------------------------------------------------------------------
+# Trim search
+# ----------------------------------------------------------------------------
+FIRST_PAIR = (0, 31)
+EXTRA_RUNS = 4
 
 
-def interpolated_code(results):
-    """Code whose mean edge error is zero, by piecewise-linear interpolation
-    between the anchor codes, clipped to the line's range."""
-    codes = sorted(results)
-    errors = [0.5 * (results[code]["peak"] + results[code]["trough"]) for code in codes]
-    if any(later <= earlier for earlier, later in zip(errors, errors[1:])):
+def mean_error(result):
+    if result["peak"] is None:
+        return None
+    return 0.5 * (result["peak"] + result["trough"])
+
+
+def estimated_code(results, low, high):
+    """Code at which the line delay meets the need, from the edge error at
+    LOW and the line's slope between LOW and HIGH. The edge at HIGH is not
+    used, because a long line at high frequency makes no sampling pulse."""
+    error = mean_error(results[low])
+    if error is None:
+        raise sim.SimulationError(f"no sampling edge at code {low}")
+    slope = (results[high]["line"] - results[low]["line"]) / (high - low)
+    if not slope > 0:
+        raise sim.SimulationError("the line delay does not grow with the code")
+    return low - error / slope
+
+
+def bracket(estimate):
+    """The two codes on either side of an estimated code."""
+    low = int(min(30, max(0, np.floor(estimate))))
+    return low, low + 1
+
+
+def zero_code(results, low, high):
+    """Nearest code to the zero of the mean edge error between LOW and HIGH."""
+    e_low, e_high = mean_error(results[low]), mean_error(results[high])
+    if e_low is None or e_high is None:
+        raise sim.SimulationError(f"no sampling edge at code {low} or {high}")
+    if not e_high > e_low:
         raise sim.SimulationError("the sampling edge does not move later with the delay code")
-    return int(min(31, max(0, round(float(np.interp(0.0, errors, codes))))))
+    return int(min(31, max(0, round(low + (0.0 - e_low) * (high - low) / (e_high - e_low)))))
 
 
-def search(env, fsig, vpk, folder, neighbours=1):
-    """Trim search: three anchor codes give the line's offset and slope, the
-    code they point at and its neighbours are then run, and the best kept.
-    With neighbours < 0 the interpolated code is kept without a run."""
-    ends, cpu = sweep(env, fsig, vpk, folder, codes=list(ANCHORS), tag="ends")
-    guess = interpolated_code(ends)
-    if neighbours < 0:
-        return ends, guess, cpu
-    near = [code for code in range(guess - neighbours, guess + neighbours + 1)
-            if 0 <= code <= 31 and code not in ends]
-    results = dict(ends)
-    if near:
-        more, more_cpu = sweep(env, fsig, vpk, folder, codes=near, tag="near")
+def next_code(results, code, lsb):
+    """The neighbour to run when CODE misses by more than half an LSB, or
+    None when it does not miss or has no neighbour that way."""
+    error = mean_error(results[code])
+    if error is None or abs(error) <= 0.5 * lsb:
+        return None
+    neighbour = code - 1 if error > 0 else code + 1
+    if not 0 <= neighbour <= 31 or neighbour in results:
+        return None
+    return neighbour
+
+
+def search(env, fsig, vpk, folder, extra_codes=()):
+    """Trim search on two pairs of codes and a check: the first pair, at the
+    ends of the line, gives an estimate, a pair on either side of it gives
+    the code, and a neighbour is run while the chosen code misses by more
+    than half an LSB. EXTRA_CODES are run with the first pair."""
+    first = sorted(set(FIRST_PAIR) | set(extra_codes))
+    results, cpu = sweep(env, fsig, vpk, folder, first, "first")
+    low, high = bracket(estimated_code(results, *FIRST_PAIR))
+    second = [code for code in (low, high) if code not in results]
+    if second:
+        more, more_cpu = sweep(env, fsig, vpk, folder, second, "second")
+        results.update(more)
+        cpu += more_cpu
+    lsb = abs(results[high]["line"] - results[low]["line"])
+    code = zero_code(results, low, high)
+    if code not in results:
+        more, more_cpu = sweep(env, fsig, vpk, folder, [code], "check")
+        results.update(more)
+        cpu += more_cpu
+    for run in range(EXTRA_RUNS):
+        neighbour = next_code(results, best_code(results), lsb)
+        if neighbour is None:
+            break
+        more, more_cpu = sweep(env, fsig, vpk, folder, [neighbour], f"neighbour{run}")
         results.update(more)
         cpu += more_cpu
     return results, best_code(results), cpu
@@ -236,5 +289,9 @@ def search(env, fsig, vpk, folder, neighbours=1):
 
 def best_code(results):
     """The code a tester keeps: the largest output, which is where the
-    squared peak and trough errors sum to the least."""
-    return min(results, key=lambda code: results[code]["peak"] ** 2 + results[code]["trough"] ** 2)
+    squared peak and trough errors sum to the least. Codes whose line makes
+    no sampling pulse are left out."""
+    usable = [code for code in results if results[code]["peak"] is not None]
+    if not usable:
+        raise sim.SimulationError("no code gave a sampling edge")
+    return min(usable, key=lambda code: results[code]["peak"] ** 2 + results[code]["trough"] ** 2)

@@ -197,17 +197,61 @@ def test_squarer_delay_keeps_its_sign(delay):
         pytest.approx(delay, abs=0.05e-9)
 
 
-def test_interpolated_code_between_anchors():
-    results = {0: {"peak": -8e-9, "trough": -8e-9},
-               16: {"peak": 1e-9, "trough": 1e-9},
-               31: {"peak": 10e-9, "trough": 10e-9}}
-    # zero lies 8/9 of the way from code 0 to code 16
-    assert frontend.interpolated_code(results) == 14
+def result(error, line=10e-9):
+    return {"peak": error, "trough": error, "line": line}
 
 
-def test_interpolated_code_refuses_a_line_that_does_not_move():
-    results = {0: {"peak": 1e-9, "trough": 1e-9},
-               16: {"peak": 1e-9, "trough": 1e-9},
-               31: {"peak": 2e-9, "trough": 2e-9}}
+def test_estimated_code_from_the_first_pair():
+    # 2 ns early at code 0 with a 0.5 ns step: the need lies at code 4
+    results = {0: result(-2e-9, 5e-9), 31: {"peak": None, "trough": None, "line": 20.5e-9}}
+    assert frontend.estimated_code(results, 0, 31) == pytest.approx(4.0)
+    late = {0: result(+1e-9, 5e-9), 31: result(None, 20.5e-9)}
+    assert frontend.estimated_code(late, 0, 31) == pytest.approx(-2.0)
+
+
+def test_estimated_code_needs_a_line_that_grows():
+    results = {0: result(-2e-9, 5e-9), 31: result(None, 5e-9)}
     with pytest.raises(sim.SimulationError):
-        frontend.interpolated_code(results)
+        frontend.estimated_code(results, 0, 31)
+
+
+def test_bracket_stays_inside_the_line():
+    assert frontend.bracket(4.3) == (4, 5)
+    assert frontend.bracket(-2.0) == (0, 1)
+    assert frontend.bracket(40.0) == (30, 31)
+
+
+def test_zero_code_between_the_pair():
+    results = {7: result(-0.1e-9), 8: result(0.4e-9)}
+    assert frontend.zero_code(results, 7, 8) == 7
+    results = {7: result(-0.4e-9), 8: result(0.1e-9)}
+    assert frontend.zero_code(results, 7, 8) == 8
+
+
+def test_zero_code_refuses_a_line_that_does_not_move():
+    results = {7: result(0.2e-9), 8: result(0.2e-9)}
+    with pytest.raises(sim.SimulationError):
+        frontend.zero_code(results, 7, 8)
+
+
+def test_next_code_runs_a_neighbour_only_on_a_miss():
+    lsb = 0.5e-9
+    assert frontend.next_code({9: result(0.2e-9)}, 9, lsb) is None
+    assert frontend.next_code({9: result(0.4e-9)}, 9, lsb) == 8
+    assert frontend.next_code({9: result(-0.4e-9)}, 9, lsb) == 10
+    assert frontend.next_code({9: result(-0.4e-9), 10: result(0.1e-9)}, 9, lsb) is None
+    assert frontend.next_code({31: result(-0.4e-9)}, 31, lsb) is None
+
+
+def test_best_code_leaves_out_codes_without_a_pulse():
+    results = {0: result(-2e-9), 5: result(0.3e-9), 31: result(None)}
+    assert frontend.best_code(results) == 5
+    with pytest.raises(sim.SimulationError):
+        frontend.best_code({31: result(None)})
+
+
+def test_stored_offset_is_the_exact_offset_less_half_an_lsb():
+    import channel
+    assert channel.stored_offset(41.3) == 163
+    assert channel.stored_offset(41.9) == 166
+    assert channel.stored_offset(0.2) == 0
