@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {munas_cdac  1024-unit top-plate-sampled capacitor DAC} -400 -800 0 0 0.4 0.4 {}
-T {Unit: cap_mim_m3_1 2 x 2 um, 9.2 fF, above the 8 fF that keeps the MIM edge term out of the gain.} -400 -760 0 0 0.25 0.25 {}
-T {Bit k is one instance of 2^k units, so its units share one mismatch draw in this first cut.} -400 -730 0 0 0.25 0.25 {}
+T {Unit: cap_mim_m3_1 2 x 2 um, 9.25 fF nominal (7.5 fF at cap low, 11.2 fF at cap high), above the 8 fF that keeps the MIM edge term out of the gain.} -400 -760 0 0 0.25 0.25 {}
+T {Bit k is one instance of 2^k units with mult = m, because the kit divides the MIM mismatch by sqrt(area * mult) and a copy count alone repeats one unit's draw.} -400 -730 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -380 -680 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -380 -650 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -380 -620 0 0 {name=p3 lab=vref}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 0 -100 0 0 {name=l7 lab=dn0}
 C {devices/lab_pin.sym} 40 -130 0 1 {name=l8 lab=b0}
 C {devices/lab_pin.sym} 40 -100 0 1 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 40 -70 0 1 {name=l10 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 40 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 40 0 0 {name=C0 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 150 10 0 0 {name=l11 lab=top}
 C {devices/lab_pin.sym} 150 70 0 0 {name=l12 lab=b0}
 T {bit 1, 2 units} 280 -420 0 0 0.3 0.3 {}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 300 -100 0 0 {name=l19 lab=dn1}
 C {devices/lab_pin.sym} 340 -130 0 1 {name=l20 lab=b1}
 C {devices/lab_pin.sym} 340 -100 0 1 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 340 -70 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 40 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=2 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 450 10 0 0 {name=l23 lab=top}
 C {devices/lab_pin.sym} 450 70 0 0 {name=l24 lab=b1}
 T {bit 2, 4 units} 580 -420 0 0 0.3 0.3 {}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 600 -100 0 0 {name=l31 lab=dn2}
 C {devices/lab_pin.sym} 640 -130 0 1 {name=l32 lab=b2}
 C {devices/lab_pin.sym} 640 -100 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 640 -70 0 1 {name=l34 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 40 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 40 0 0 {name=C2 model=cap_mim_m3_1 W=2 L=2 MF=4 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 750 10 0 0 {name=l35 lab=top}
 C {devices/lab_pin.sym} 750 70 0 0 {name=l36 lab=b2}
 T {bit 3, 8 units} 880 -420 0 0 0.3 0.3 {}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 900 -100 0 0 {name=l43 lab=dn3}
 C {devices/lab_pin.sym} 940 -130 0 1 {name=l44 lab=b3}
 C {devices/lab_pin.sym} 940 -100 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 940 -70 0 1 {name=l46 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 40 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 40 0 0 {name=C3 model=cap_mim_m3_1 W=2 L=2 MF=8 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1050 10 0 0 {name=l47 lab=top}
 C {devices/lab_pin.sym} 1050 70 0 0 {name=l48 lab=b3}
 T {bit 4, 16 units} 1180 -420 0 0 0.3 0.3 {}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 1200 -100 0 0 {name=l55 lab=dn4}
 C {devices/lab_pin.sym} 1240 -130 0 1 {name=l56 lab=b4}
 C {devices/lab_pin.sym} 1240 -100 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 1240 -70 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 40 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 40 0 0 {name=C4 model=cap_mim_m3_1 W=2 L=2 MF=16 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1350 10 0 0 {name=l59 lab=top}
 C {devices/lab_pin.sym} 1350 70 0 0 {name=l60 lab=b4}
 T {bit 5, 32 units} 1480 -420 0 0 0.3 0.3 {}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1500 -100 0 0 {name=l67 lab=dn5}
 C {devices/lab_pin.sym} 1540 -130 0 1 {name=l68 lab=b5}
 C {devices/lab_pin.sym} 1540 -100 0 1 {name=l69 lab=vss}
 C {devices/lab_pin.sym} 1540 -70 0 1 {name=l70 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=32 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 40 0 0 {name=C5 model=cap_mim_m3_1 W=2 L=2 MF=32 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1650 10 0 0 {name=l71 lab=top}
 C {devices/lab_pin.sym} 1650 70 0 0 {name=l72 lab=b5}
 T {bit 6, 64 units} 1780 -420 0 0 0.3 0.3 {}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1800 -100 0 0 {name=l79 lab=dn6}
 C {devices/lab_pin.sym} 1840 -130 0 1 {name=l80 lab=b6}
 C {devices/lab_pin.sym} 1840 -100 0 1 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 1840 -70 0 1 {name=l82 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 40 0 0 {name=C6 model=cap_mim_m3_1 W=2 L=2 MF=64 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 40 0 0 {name=C6 model=cap_mim_m3_1 W=2 L=2 MF=64 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 1950 10 0 0 {name=l83 lab=top}
 C {devices/lab_pin.sym} 1950 70 0 0 {name=l84 lab=b6}
 T {bit 7, 128 units} 2080 -420 0 0 0.3 0.3 {}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 2100 -100 0 0 {name=l91 lab=dn7}
 C {devices/lab_pin.sym} 2140 -130 0 1 {name=l92 lab=b7}
 C {devices/lab_pin.sym} 2140 -100 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 2140 -70 0 1 {name=l94 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 40 0 0 {name=C7 model=cap_mim_m3_1 W=2 L=2 MF=128 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 40 0 0 {name=C7 model=cap_mim_m3_1 W=2 L=2 MF=128 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2250 10 0 0 {name=l95 lab=top}
 C {devices/lab_pin.sym} 2250 70 0 0 {name=l96 lab=b7}
 T {bit 8, 256 units} 2380 -420 0 0 0.3 0.3 {}
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 2400 -100 0 0 {name=l103 lab=dn8}
 C {devices/lab_pin.sym} 2440 -130 0 1 {name=l104 lab=b8}
 C {devices/lab_pin.sym} 2440 -100 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 2440 -70 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 40 0 0 {name=C8 model=cap_mim_m3_1 W=2 L=2 MF=256 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2550 40 0 0 {name=C8 model=cap_mim_m3_1 W=2 L=2 MF=256 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2550 10 0 0 {name=l107 lab=top}
 C {devices/lab_pin.sym} 2550 70 0 0 {name=l108 lab=b8}
 T {bit 9, 512 units} 2680 -420 0 0 0.3 0.3 {}
@@ -190,12 +190,12 @@ C {devices/lab_pin.sym} 2700 -100 0 0 {name=l115 lab=dn9}
 C {devices/lab_pin.sym} 2740 -130 0 1 {name=l116 lab=b9}
 C {devices/lab_pin.sym} 2740 -100 0 1 {name=l117 lab=vss}
 C {devices/lab_pin.sym} 2740 -70 0 1 {name=l118 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 40 0 0 {name=C9 model=cap_mim_m3_1 W=2 L=2 MF=512 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 40 0 0 {name=C9 model=cap_mim_m3_1 W=2 L=2 MF=512 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 2850 10 0 0 {name=l119 lab=top}
 C {devices/lab_pin.sym} 2850 70 0 0 {name=l120 lab=b9}
 T {LVT drivers near 1.0 V: the MSB pfet gives about 300 Ohm at ss_cold for 10 ns per bit; lower bits scale with their load.} 0 -460 0 0 0.25 0.25 {}
 T {terminating unit, bottom plate on vss, makes 1024 units} 2980 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 40 0 0 {name=C10 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 40 0 0 {name=C10 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 3150 10 0 0 {name=l121 lab=top}
 C {devices/lab_pin.sym} 3150 70 0 0 {name=l122 lab=vss}
 T {top-plate switch, LVT so it conducts near 1.0 V at ss_cold (about 0.5 kOhm)} 0 240 0 0 0.3 0.3 {}
