@@ -2,16 +2,19 @@
 *=============================================================================
 * comparator_noise.sp  Comparator noise, integration and resolve time
 *=============================================================================
+* benches/comparator_noise.py runs this deck. It adds the models, the cells
+* and comparator_pair.spice, a subcircuit holding the comparator's own input
+* pair, cascodes and tail as copied from the cell's netlist.
+*
 * The noise figure is an estimate from .noise, because ngspice has no
-* periodic noise analysis and its devices are silent in a transient. A DC
-* copy of the input pair, cascodes and tail is biased as at the start of
-* evaluation (tail on, drains held at vdd through sense sources, gates at
-* vref), and .noise gives its input-referred density. That density is
-* integrated from 1 MHz up to the equivalent noise bandwidth of the
-* integration, 1/(2 t_int), that of a plain average over t_int. The
-* integrating capacitance enters through t_int, which is measured on the
-* real comparator as the time from the
-* clock edge until the integrating nodes have fallen by the threshold of the
+* periodic noise analysis and its devices are silent in a transient. The
+* copied pair is biased as at the start of evaluation (tail on, cascode
+* drains held at vdd through sense sources, gates at vref), and .noise gives
+* its input-referred density. That density is integrated from 1 MHz up to
+* the equivalent noise bandwidth of the integration, 1/(2 t_int), that of a
+* plain average over t_int. The integrating capacitance enters through
+* t_int, which is measured on the real comparator as the time from the clock
+* edge until the integrating nodes have fallen by the threshold of the
 * cross-coupled NMOS. The 1 MHz floor leaves out drift slower than one
 * conversion, which the stored offset code takes up.
 
@@ -54,19 +57,11 @@ xload2 cmp2 vss vss vdd vdd load2 sky130_fd_sc_hd__inv_2
 .ic v(cmp1)=0 v(x2.cmpb)=0
 
 *-----------------------------------------------------------------------------
-* DC copy of the input stage, sizes as in munas_comparator
+* input pair, cascodes and tail of munas_comparator, copied by the bench
 *-----------------------------------------------------------------------------
+.include comparator_pair.spice
 Vnin   ninp     vref      0  ac 1
-XN1    ncas1 ninp ntail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XN2    ncas2 vref ntail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XN11   nd1 vdd  ncas1   vss sky130_fd_pr__nfet_01v8     L=0.15 W=2 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XN12   nd2 vdd  ncas2   vss sky130_fd_pr__nfet_01v8     L=0.15 W=2 nf=1
-+      ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-XN0    ntail vdd vss  vss sky130_fd_pr__nfet_01v8     L=1   W=0.42 nf=1
-+      ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905
+xpair  vdd vss ninp vref nd1 nd2  munas_comparator_pair
 Vsns1  vdd nd1  0
 Vsns2  vdd nd2  0
 Hsns1  nout1 0  Vsns1 1k
@@ -137,7 +132,7 @@ end
 let kick_fc = kick*8.5p*1e15
 let fenbw   = 1e9/(2*t_int)
 
-* input-referred noise of the DC copy, integrated up to 1/(2 t_int)
+* input-referred noise of the copied pair, integrated up to 1/(2 t_int)
 if ok
   * The saves of the transient would also filter the noise vectors.
   delete all
