@@ -136,3 +136,50 @@ block was designed, which are not kept.
    finished after 35 CPU minutes, about five times the plan's estimate, so
    the channel bench as planned cannot run its nine settings within CI. Its
    rows stand pending; see the CPU budget.
+
+6 CDAC and comparator bench
+===========================
+
+6.1 MIM copies shared one mismatch draw
+   Each bit capacitor of the first CDAC was one ``cap_mim_m3_1`` instance of
+   2 by 2 um with ``m`` equal to its unit count and no ``mult``. The kit's
+   model (``libs.tech/combined``) scales the value with ``m`` but divides the
+   mismatch by ``sqrt((w + dw) * (l + dw) * mult)``, so every bit moved by
+   one unit's relative sigma (0.22%) and the MSB by 22.6 times its true
+   value. Each bit now carries ``mult`` equal to ``m``, which gives it a
+   single draw with the sigma of its whole area at no cost in devices or
+   nodes. The unit is 9.25 fF at the nominal cap corner (7.5 fF at
+   ``cap = "low"``, 11.2 fF at ``cap = "high"``).
+
+   The table below gives the sigma of each bit's weight error, in percent,
+   over 20 mismatch samples (seeds 1 to 20) at ``tt``. The figures come from
+   ``signoff sim`` of the ``cdac_mismatch`` bench on the first cut and on the
+   fixed array. The expected value follows from the kit's MIM mismatch of
+   0.47% for 1 um2 of plate.
+
+   ===  =====  =========  =====  ========
+   Bit  Units  First cut  Fixed  Expected
+   ===  =====  =========  =====  ========
+   9    512    0.153      0.008  0.007
+   8    256    0.224      0.013  0.012
+   7    128    0.208      0.017  0.018
+   6    64     0.295      0.031  0.027
+   5    32     0.198      0.028  0.038
+   4    16     0.260      0.062  0.054
+   3    8      0.245      0.060  0.077
+   2    4      0.307      0.105  0.109
+   1    2      0.334      0.174  0.154
+   0    1      0.274      0.223  0.219
+   ===  =====  =========  =====  ========
+
+   The worst DNL over the 20 samples fell from 2.85 LSB to 0.14 LSB.
+
+6.2 Comparator noise bench described a typed-in pair
+   The noise bench built its own copy of the comparator's input pair,
+   cascodes and tail with sizes typed into the deck, so a resize of the cell
+   would have left the figure unchanged. The bench now copies those devices,
+   found by their connections, from the cell's netlist, and stops with no
+   figure when the cell has no NMOS pair on ``inp`` and ``inn`` with a common
+   tail. On the landed cell the figures are unchanged (0.276 mV rms at
+   ``tt``, 0.319 mV rms at ``ss_hot``). A scratch netlist with the pair
+   widened from 2 to 4 um gave 0.249 mV rms at ``tt``.
