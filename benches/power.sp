@@ -50,7 +50,7 @@ xm vdd 0 vin vref ibias clk_sar low low high rst_n nsel0 nsel1
 set num_threads=1
 save i(vdd) i(vref_s) v(done)
 stop when v(done) > 0.9
-tran 50p 4u
+tran 0.5n 4u
 meas tran tdone when v(done)=0.9 rise=1
 meas tran ivdd avg i(vdd) from=20n to=tdone
 meas tran iref avg i(vref_s) from=20n to=tdone

@@ -1,6 +1,6 @@
-=========================
+==========================
 Munas design failure notes
-=========================
+==========================
 
 Each note gives a failure met while the first cut was built, its cause and
 the fix now in the design. Every figure is a schematic figure. Those of the
