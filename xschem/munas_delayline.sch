@@ -136,7 +136,8 @@ T {2 pF on vbn} -560 20 0 0 0.2 0.2 {}
 T {stage 1} 0 -400 0 0 0.3 0.3 {}
 T {Sources at three times the diodes give 30 uA, which with the 9.2 fF unit sets 0.55 ns a code.} 0 -360 0 0 0.2 0.2 {}
 T {Once the detector has switched, the bypass shorts the source, so the node reaches its rail} 0 -340 0 0 0.2 0.2 {}
-T {before the next edge at code 31. The wide detector keeps its lag, which grows with the load, small.} 0 -320 0 0 0.2 0.2 {}
+T {before the next edge at code 31. The detector is wide and LVT because its lag grows as the square root} 0 -320 0 0 0.2 0.2 {}
+T {of the load, which bowed the delay by 0.14 ns at ss_cold with a standard-Vt detector.} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1ps
 L=0.5
 W=12
@@ -233,8 +234,8 @@ C {devices/lab_pin.sym} 220 130 0 1 {name=l49 lab=n1}
 C {devices/lab_pin.sym} 220 190 0 1 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 180 160 0 0 {name=l51 lab=af}
 C {devices/lab_pin.sym} 220 160 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -80 0 0 {name=M1dp
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -80 0 0 {name=M1dp
+L=0.35
 W=3.36
 nf=1
 mult=1
@@ -242,14 +243,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 -110 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 520 -50 0 1 {name=l54 lab=ad}
 C {devices/lab_pin.sym} 480 -80 0 0 {name=l55 lab=a}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 40 0 0 {name=M1dn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 40 0 0 {name=M1dn
 L=0.15
 W=1.68
 nf=1
@@ -258,7 +259,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 10 0 1 {name=l57 lab=ad}
@@ -535,8 +536,8 @@ C {devices/lab_pin.sym} 2020 130 0 1 {name=l131 lab=n2}
 C {devices/lab_pin.sym} 2020 190 0 1 {name=l132 lab=vss}
 C {devices/lab_pin.sym} 1980 160 0 0 {name=l133 lab=bf}
 C {devices/lab_pin.sym} 2020 160 0 1 {name=l134 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -80 0 0 {name=M2dp
-L=0.15
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -80 0 0 {name=M2dp
+L=0.35
 W=3.36
 nf=1
 mult=1
@@ -544,14 +545,14 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 -110 0 1 {name=l135 lab=vdd}
 C {devices/lab_pin.sym} 2320 -50 0 1 {name=l136 lab=bd}
 C {devices/lab_pin.sym} 2280 -80 0 0 {name=l137 lab=b}
 C {devices/lab_pin.sym} 2320 -80 0 1 {name=l138 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 40 0 0 {name=M2dn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 40 0 0 {name=M2dn
 L=0.15
 W=1.68
 nf=1
@@ -560,7 +561,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2320 10 0 1 {name=l139 lab=bd}
