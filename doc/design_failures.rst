@@ -75,6 +75,58 @@ block was designed, which are not kept.
    With seven fixed units ``d0`` was 6.24 ns at ``ss_cold``. The fixed
    section has five units.
 
+Notes 3.4 to 3.9 belong to the line that replaced the first cut. It has two
+current-starved stages whose nodes carry the binary trim load, each sensed
+by an inverter. The scratch decks named below drive the line and
+``munas_bias`` with a 17.5 MHz square wave through a kit buffer and load
+``dl`` with an ``inv_2`` and a ``nor3_1`` input.
+
+3.4 Line too costly to simulate
+   The first cut held 313 transistors and 78 starved inverters, and 400 ns
+   of the line alone cost 17.2 CPU s at ``tt`` (scratch deck, code 16,
+   ``tran 0.5n 400n``). The present line holds 41 transistors and the same
+   run costs 0.9 CPU s.
+
+3.5 Starved stage as the detector of a loaded node
+   A third, lightly loaded starved stage after the second loaded node gave a
+   fall delay 1.40 ns longer than the rise delay at code 31 (scratch deck,
+   ``tt``). A starved stage flips only when the switch current of one half
+   falls below the source current of the other. Between those inputs both
+   halves conduct, and the output moves at the difference of the two source
+   currents, so the threshold depends on the load. Each loaded node now
+   drives a plain inverter, and both stages are built alike, so that both
+   nodes see the same threshold.
+
+3.6 Ramps unfinished at long codes
+   Without a rail bypass the code step fell from 0.61 ns to 0.48 ns above
+   code 21 (scratch deck, ``tt``), because the second node had not reached
+   its rail before the next edge. Once the detector has switched, a bypass
+   transistor now shorts the starving source, and the node settles within
+   a few nanoseconds.
+
+3.7 Bias lines kicked at every edge
+   With sources of W 24 um and L 1 um and no decoupling, the rise delay was
+   1.13 ns shorter than the fall delay at code 31 (scratch deck, ``tt``).
+   The source drains swing at every edge and move ``idl`` and ``vbn``
+   through the gate capacitance, and the diodes restore them only over tens
+   of nanoseconds, so the two ramps of an edge ran at different currents.
+   The sources now have L 0.5 um, which quarters their gate area, and a
+   2 pF MOS capacitor holds each bias line. The worst difference is
+   0.085 ns (``delayline`` bench, ``ff_cold``).
+
+3.8 Detector lag bowed the delay
+   The lag of an inverter on a slow ramp grows as the square root of the
+   ramp time. With standard-Vt detectors the delay at codes 15 and 16 stood
+   0.14 ns above the line through codes 0 and 31 at ``ss_cold``
+   (``delayline`` bench). LVT detectors have more overdrive at that corner,
+   and the bow fell to 0.027 ns.
+
+3.9 Fingered switches took the wrong model bin
+   An ``nfet_01v8`` of 8 or 16 fingers of 0.42 or 0.5 um is binned by its
+   total width (3 to 5 um or 5 to 7 um), and with narrow fingers those bins
+   stopped the simulation with a negative ``pclm`` at ``ss`` and a negative
+   ``u0`` at ``tt``. Every trim switch is one finger of the full width.
+
 4 OTA and integrator
 ====================
 
