@@ -64,6 +64,8 @@ while n lt ncodes
     alter vt$&bit dc = $&level
     let bit = bit + 1
   end
+  * A 0.1 ns step keeps every delay within 10 ps of a 20 ps step at a third
+  * of its CPU time. A 0.5 ns step moved the skew by 30 ps.
   tran 0.1n $&tstop
 
   * sentinels, overwritten only by a measure that succeeds
