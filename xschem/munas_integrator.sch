@@ -23,8 +23,9 @@ C {devices/ipin.sym} -450 -890 0 0 {name=p15 lab=n4}
 C {devices/ipin.sym} -450 -860 0 0 {name=p16 lab=n8}
 C {devices/iopin.sym} -450 -830 0 0 {name=p17 lab=iota}
 T {high-pass input: Chp 16 unit cells (8 pF), Rhp 200 kOhm to vref} 0 -940 0 0 0.3 0.3 {}
-T {unit cell 15.66 x 15.66 um = 0.50 pF, shared by Chp, Csp and Csn; top plate (c0) on the quiet side} 0 -910 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -820 0 0 {name=Chp model=cap_mim_m3_1 W=15.66 L=15.66 MF=16 spiceprefix=X}
+T {unit cell 15.66 x 15.66 um = 0.50 pF, shared by Chp, Csp, Csn and every Ci unit; top plate (c0) on the quiet side} 0 -910 0 0 0.22 0.22 {}
+T {one instance per unit, so a mismatch run draws each unit} 0 -890 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -820 0 0 {name=Chp[15:0] model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -850 0 0 {name=l1 lab=x}
 C {devices/lab_pin.sym} 60 -790 0 0 {name=l2 lab=vin}
 T {res_high_po 0.35 x 215 um, 325 Ohm/sq; Rhp*Chp puts the corner near 100 kHz} 200 -910 0 0 0.22 0.22 {}
@@ -273,19 +274,35 @@ C {devices/lab_pin.sym} 1420 20 0 1 {name=l176 lab=vdd}
 C {devices/lab_pin.sym} 1420 -10 0 1 {name=l177 lab=vref}
 T {integrating capacitors: N units of Ci; the unit is sized to set the end-to-end gain to 1.0} 0 100 0 0 0.3 0.3 {}
 T {Units not selected are switched off at both plates and parked on vref, so they never load vout.} 0 160 0 0 0.22 0.22 {}
-T {Ci unit 21.83 x 21.83 um; at this size the MIM edge term moves Ci/Cs under 0.1% over corners} 0 130 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 220 0 0 {name=Ci1 model=cap_mim_m3_1 W=21.83 L=21.83 MF=1 spiceprefix=X}
+T {Ci unit: one unit cell and one fractional square in parallel} 0 130 0 0 0.22 0.22 {}
+C {devices/code_shown.sym} 900 380 0 0 {name=ci_fraction only_toplevel=false
+value=".param ci_frac = 15.12"}
+T {ci_frac, the fractional square's side in um, is the one gain trim of the channel:
+the first whole conversion at tt sets it for an end-to-end gain of 1.0} 900 440 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 220 0 0 {name=Ci1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 190 0 0 {name=l178 lab=vg}
 C {devices/lab_pin.sym} 60 250 0 0 {name=l179 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 220 0 0 {name=Ci2 model=cap_mim_m3_1 W=21.83 L=21.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 220 0 0 {name=Ci1f model=cap_mim_m3_1 W=ci_frac L=ci_frac MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 140 190 0 0 {name=l236 lab=vg}
+C {devices/lab_pin.sym} 140 250 0 0 {name=l237 lab=vout}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 220 0 0 {name=Ci2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l180 lab=g2}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l181 lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 220 0 0 {name=Ci4 model=cap_mim_m3_1 W=21.83 L=21.83 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 220 0 0 {name=Ci2f model=cap_mim_m3_1 W=ci_frac L=ci_frac MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 190 0 0 {name=l238 lab=g2}
+C {devices/lab_pin.sym} 340 250 0 0 {name=l239 lab=h2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 220 0 0 {name=Ci4[1:0] model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l182 lab=g4}
 C {devices/lab_pin.sym} 460 250 0 0 {name=l183 lab=h4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 220 0 0 {name=Ci8 model=cap_mim_m3_1 W=21.83 L=21.83 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 220 0 0 {name=Ci4f[1:0] model=cap_mim_m3_1 W=ci_frac L=ci_frac MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 540 190 0 0 {name=l240 lab=g4}
+C {devices/lab_pin.sym} 540 250 0 0 {name=l241 lab=h4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 220 0 0 {name=Ci8[3:0] model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 190 0 0 {name=l184 lab=g8}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l185 lab=h8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 220 0 0 {name=Ci8f[3:0] model=cap_mim_m3_1 W=ci_frac L=ci_frac MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 740 190 0 0 {name=l242 lab=g8}
+C {devices/lab_pin.sym} 740 250 0 0 {name=l243 lab=h8}
 T {folded-cascode OTA, vref on its non-inverting input} 900 100 0 0 0.3 0.3 {}
 C {munas_ota.sym} 1100 240 0 0 {name=xota}
 C {devices/lab_pin.sym} 1100 160 0 0 {name=l186 lab=vdd}
