@@ -103,6 +103,54 @@ block was designed, which are not kept.
    ``ss_hot``. They are 4/0.15 um (NMOS) and 8/0.35 um (PMOS), which gives
    27.1 ns.
 
+4.6 X above ``vref`` with the samplers running
+   The edge bench put X 2.9 to 5.7 mV below ``vref`` with the samplers
+   dumping. A scratch deck ran the integrator alone on the tank at ``tt``,
+   17.5 MHz and 300 mV, with ``munas_phasegen`` driven from pulse sources
+   through kit buffers and ``int_en`` low. Its figure is the mean of
+   v(X) - ``vref`` over each step of two tone periods, and the settled value
+   comes from an exponential fit to the last steps (time constant 0.6 us,
+   set by ``Rhp`` and the samplers' own conductance). The deck is not kept.
+   The runs of 3.5 us and 2 us gave the schematic figures below.
+
+   ============================================  ==========  ========  =======
+   Case                                          First step  0.17 us   Settled
+   ============================================  ==========  ========  =======
+   as drawn, tone on                             -4.96       -3.02     +6.84
+   as drawn, tone off                            -0.44       -0.24     +1.33
+   switch drives held, tone on                   -1.60       -1.47     -0.22
+   X-side NMOS 28/0.15 (gate area of the PMOS)   -4.62       -2.07     +11.05
+   X-side NMOS 2/0.15                            -5.10       -3.30     +5.75
+   ``Csp`` dump switch 4/0.15 and 8/0.35         -5.19       -3.16     +7.04
+   half-size dummies, NMOS 3/0.15, PMOS 6/0.35   -6.15       -4.74     +2.90
+   dummies, NMOS 3/0.15, PMOS 10/0.35            -6.35       -4.80     +3.57
+   NMOS dummy 4/0.15 alone                       -31.52      -30.47    +1.85
+   ============================================  ==========  ========  =======
+
+   All figures are in mV. The case with the switch drives held is read at
+   3.4 us, still decaying towards zero. The negative figure of the edge
+   bench is a start-up transient, not the settled offset. The edge bench
+   reads X about 200 ns after the tone starts. By then the high-pass network
+   still carries the start of a tone that begins at its zero crossing (about
+   -1.6 mV here, seen with the switch drives held, decaying with
+   ``Rhp * Chp``) and the first steps of the samplers, whose plates float at
+   the operating point. Settled, X sits above ``vref``, by 6.8 mV with the
+   tone and 1.3 mV without it, so the stored offset cannot take the shift
+   out.
+
+   The suspected cause, the larger gate area of the PMOS, does not hold. A
+   larger NMOS raises X, NMOS dummies on the capacitor side lower it
+   strongly, and PMOS dummies raise it. The dump switch plays no part. NMOS
+   dummies of 4/0.15 um alone, run at all four corners, settle at +1.85 mV
+   at ``tt``, +0.43 mV at ``ss_cold``, +2.93 mV at ``ss_hot`` and -1.17 mV
+   at ``ff_cold``, which misses the 2 mV line at ``ss_hot``. They also pull
+   the floating capacitor plates at the operating point from 0.9 V to
+   between 0.08 and 0.74 V, so X starts 12 to 34 mV low and needs about
+   2 us to recover. No switch change is in the design yet. A fix needs a
+   dummy sized over the corners and a defined state of the sampling plates
+   at the operating point (for example, the dump switches closed while
+   idle).
+
 5 Benches
 =========
 
