@@ -136,7 +136,8 @@ block was designed, which are not kept.
    ``Rhp * Chp``) and the first steps of the samplers, whose plates float at
    the operating point. Settled, X sits above ``vref``, by 6.8 mV with the
    tone and 1.3 mV without it, so the stored offset cannot take the shift
-   out.
+   out. As drawn, 2 us runs of the same deck settle at +3.80 mV at
+   ``ss_cold``, +6.68 mV at ``ss_hot`` and +5.35 mV at ``ff_cold``.
 
    The suspected cause, the larger gate area of the PMOS, does not hold. A
    larger NMOS raises X, NMOS dummies on the capacitor side lower it
