@@ -13,7 +13,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic gates test demo unit clean
+.PHONY: all netlists logic gates test demo unit clean xtrtol-check
 
 all: netlists logic gates
 
@@ -71,6 +71,14 @@ test: all unit
 
 demo: all
 	signoff sim signoff/munas.toml channel --corner tt --at fsig=17.5e6 --at vpk=0.3 --at nsteps=8
+
+# ngspice's XSPICE time-step tolerance against a plain run, recorded in the
+# CPU budget before the channel decks rely on it
+xtrtol-check: all
+	for corner in tt ss_cold; do \
+	    signoff sim benches/xtrtol_check.toml channel_xtrtol --corner $$corner \
+	        --at fsig=20e6 --at vpk=0.1 --at nsteps=8 --out build/xtrtol/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ import munas_sim as sim  # noqa: E402
 
 SAR_PERIOD = 40e-9
 TSTEP = "0.5n"
-XTRTOL = None
+XTRTOL = 7
 UNTRIMMED_CODE = 16
 PEDESTAL = 40
 UNTRIMMED_OFFSET = 4 * PEDESTAL
@@ -148,9 +148,12 @@ def fractional_raw(time, waves, done, raw):
     return raw + (vref - top_final) / lsb, lsb
 
 
-def conversion_window(time, waves, done, vdd):
-    """phi2 pulses of the conversion that ends at DONE."""
+def conversion_window(time, waves, done, vdd, previous=None):
+    """phi2 pulses of the conversion that ends at DONE and began after the
+    PREVIOUS one ended."""
     start = done - (14 + 64 + 2) * SAR_PERIOD
+    if previous is not None:
+        start = max(start, previous)
     rises = sim.crossings(time, waves["phi2"], vdd / 2, +1)
     falls = sim.crossings(time, waves["phi2"], vdd / 2, -1)
     rises = rises[(rises > start) & (rises < done)]
@@ -207,7 +210,7 @@ def run(env, folder):
     untrimmed = code_at(time, waves, dones[0] + 5e-9, vdd) / 4.0
     trimmed = code_at(time, waves, dones[1] + 5e-9, vdd) / 4.0
 
-    rises, falls = conversion_window(time, waves, dones[1], vdd)
+    rises, falls = conversion_window(time, waves, dones[1], vdd, previous=dones[0])
     period = 1.0 / fsig
     amplitude = sim.tone_amplitude(time, waves["vin"], rises[0] - 2 * period, falls[-1], fsig)
     x_offset = sim.window_mean(time, waves["x"] - waves["vref"], rises[0] - 2 * period, rises[0])

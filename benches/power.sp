@@ -10,6 +10,7 @@
 .include spice/munas_gl.spice
 .include build/gates/munas_ctrl_gates.spice
 .include benches/tank.inc
+.option klu
 
 *-----------------------------------------------------------------------------
 * supplies, tank and clock

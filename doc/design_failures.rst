@@ -234,9 +234,29 @@ by an inverter. The scratch decks named below drive the line and
 
 5.5 Whole-channel conversion too slow for CI
    One offset conversion of the whole channel (about 2.4 us of tone) had not
-   finished after 35 CPU minutes, about five times the plan's estimate, so
-   the channel bench as planned cannot run its nine settings within CI. Its
-   rows stand pending; see the CPU budget.
+   finished after 35 CPU minutes, about five times the plan's estimate. The
+   first-cut delay line was the cause (see 3.4), together with ngspice's
+   cut of ``trtol`` for XSPICE devices. With the new line one whole channel
+   run (trim, offset transient, two conversions) costs about 18 CPU minutes
+   without ``xtrtol`` and about half of that with it; see the CPU budget.
+
+5.6 Transfers of the earlier conversion counted
+   The channel bench counted ``phi2`` pulses in a fixed window of 80 SAR
+   clocks before ``done``, which reaches back into the integrate phase of
+   the conversion before. The first whole run at ``tt`` counted 11
+   transfers for N = 8 although each conversion had exactly 8 (``signoff
+   sim signoff/munas.toml channel --corner tt``, 300 mV at 17.5 MHz). The
+   window now starts no earlier than the previous ``done``.
+
+5.7 A control output left floating in the gate-level macro
+   Yosys merged the flip-flops behind ``step_clr`` and ``rst_int``, which the
+   logic always drives alike, so both ports named one net. The gate writer
+   named that net after one port only and left ``step_clr`` undriven, so
+   the phase generator's enable clear floated in the power bench, its
+   operating point failed (gmin and source stepping) and the run fell back
+   to a slow transient operating point. The writer now gives each extra
+   output on a shared net a kit buffer of its own, and fails when an input
+   shares a net with another port.
 
 6 CDAC and comparator bench
 ===========================

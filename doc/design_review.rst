@@ -166,3 +166,109 @@ stands.
        offset's fraction from the top-plate residue of the settled offset
        conversion.
      - Fixed.
+
+3 Findings on the first cut
+===========================
+
+The first cut was read as netlists and block results and timed on 400 ns of
+the whole channel. A further reader, given the changed plan and the
+specification, worked through it by reading and arithmetic. Each finding
+below gives the failing case, its severity, the fix now in the design and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-14
+     - One whole-channel conversion had not finished after 35 CPU minutes,
+       so no channel row could be measured. The delay line held 391 of the
+       macro's 988 transistors.
+     - serious
+     - Delay line of two starved stages with binary switched MIM loads
+       (41 transistors), a trim from two pairs of codes and a check, no
+       50 ps step cap in the power bench. ``xtrtol`` as DR-21 allows.
+     - Every channel row measured in CI. ``.ci/run`` prints each run's CPU
+       time, and the CPU budget keeps the measured figures.
+   * - DR-15
+     - MIM copies drawn with ``m`` alone share one mismatch draw, so the
+       CDAC MSB moved by a unit's sigma, 22.6 times its true value.
+     - serious
+     - CDAC bits carry ``mult`` equal to their copies. ``Chp``, every
+       ``Ci`` unit and the delay line's loads are one instance per unit.
+     - ``cdac_mismatch`` (stretch row ``cdac_dnl``, 20 fixed seeds at every
+       corner) prints each bit's weight error, whose spread falls as one
+       over the square root of the bit's units.
+   * - DR-16
+     - ``Ci`` units of 21.83 um squares against ``Cs`` of 15.66 um moved
+       ``Cs/Ci`` by 0.34% over the cap corners.
+     - minor
+     - Each ``Ci`` unit is the common 15.66 um unit and one fractional
+       square (``ci_frac``), about 0.02% over the cap corners.
+     - The channel rows at every corner and ``cdac_transfer``.
+   * - DR-17
+     - X sits off ``vref`` with the samplers running.
+     - minor
+     - Not fixed. A one-corner experiment showed that the settled shift is
+       +6.8 mV with the tone and +1.3 mV without it at ``tt``, that a
+       larger NMOS makes it worse, so the PMOS gate area is not the cause,
+       and that the edge bench's negative reading is a start-up transient.
+       The stored offset takes out only the tone-off part.
+     - ``x_offset_edge``, ``x_offset_100mv`` and ``x_offset_500mv``, unmet
+       and pending. See the integrator's failure note on X.
+   * - DR-18
+     - The comparator noise bench typed in its own copy of the input pair.
+     - minor
+     - ``benches/comparator_noise.py`` copies the pair, cascodes and tail
+       from the cell's netlist and fails when there is no such pair.
+     - ``comparator_noise`` and its unit tests.
+   * - DR-19
+     - The gain end to end had never been seen in one conversion.
+     - serious
+     - The first whole conversion at ``tt`` set ``ci_frac``. Its code and
+       gain error are in the channel's failure note.
+     - ``code_typical``. ``model_agreement`` comes with the model.
+   * - DR-20
+     - The OTA's sampled noise was missing from the noise budget.
+     - minor
+     - A ``.noise`` estimate of the integrator in hold, as the CDAC samples
+       it, at N = 1 and 8.
+     - ``integrator_noise`` (stretch rows ``integrator_hold_noise_n1`` and
+       ``integrator_hold_noise_n8``). The model's noise terms come later.
+   * - DR-21
+     - ``xtrtol`` accepted on a check too coarse for 100 mV.
+     - serious
+     - ``xtrtol`` is set only where ``vout`` at the end of integration moves
+       by at most 0.1 mV and the ``vin`` amplitude by at most 0.05% at
+       100 mV and 20 MHz, at ``tt`` and ``ss_cold``.
+     - ``make xtrtol-check``, recorded in the CPU budget.
+   * - DR-22
+     - The gate-level power bench capped its step at 50 ps and was set at
+       15 CPU minutes.
+     - serious
+     - The step is set by the simulator (0.5 ns at most), checked once
+       against a capped run, and the bench's time comes from a measured
+       run.
+     - ``supply_power`` and the CPU budget.
+   * - DR-23
+     - A straight two-code trim on a delay that bends missed by 0.25 ns,
+       and a long code at 20 MHz made no sampling pulse.
+     - minor
+     - Switches scaled with their loads for equal ``Ron * C``. The trim
+       estimates from codes 0 and 31 (the edge at code 0 and the line's
+       slope), runs the two codes on either side, and runs a neighbour
+       while the chosen code misses by more than half an LSB. Codes whose
+       line passes half a period are not used for the edge.
+     - ``sampling_edge`` at every corner, with the delay at codes 0, 15, 16
+       and 31 printed (``line_bend_ns``), and the ``delayline`` bench.
+   * - DR-24
+     - One truncated offset conversion left up to 1 LSB of offset error.
+     - minor
+     - The channel bench stores the offset with its residue's fraction, less
+       half an LSB.
+     - The channel rows at 100 mV, and a unit test of the stored code.

@@ -62,3 +62,22 @@ def test_an_unknown_cell_fails(tmp_path):
     cells = {"g": {"type": "sky130_fd_sc_hd__nokit_1", "connections": {"A": [2]}}}
     with pytest.raises(ValueError):
         gates_to_spice.convert(netlist(cells), "top", orders(tmp_path), "top_gates")
+
+
+def test_two_outputs_on_one_net_each_get_a_driver(tmp_path):
+    design = netlist({"g": {"type": "sky130_fd_sc_hd__nand2_1",
+                            "connections": {"A": [2], "B": [3], "Y": [4]}}})
+    design["modules"]["top"]["ports"]["z"] = {"direction": "output", "bits": [4]}
+    text = gates_to_spice.convert(design, "top", orders(tmp_path), "top_gates")
+    assert "x0 a b vss vss vdd vdd y sky130_fd_sc_hd__nand2_1" in text
+    assert "xalias0 y vss vss vdd vdd z sky130_fd_sc_hd__buf_2" in text
+
+
+def test_an_input_on_an_output_net_fails(tmp_path):
+    design = netlist({"g": {"type": "sky130_fd_sc_hd__nand2_1",
+                            "connections": {"A": [2], "B": [3], "Y": [4]}}})
+    design["modules"]["top"]["ports"] = {"y": {"direction": "output", "bits": [4]},
+                                         "a": {"direction": "input", "bits": [4]},
+                                         "b": {"direction": "input", "bits": [3]}}
+    with pytest.raises(ValueError):
+        gates_to_spice.convert(design, "top", orders(tmp_path), "top_gates")

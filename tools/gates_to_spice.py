@@ -12,6 +12,7 @@ import sys
 from pathlib import Path
 
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPB": "vdd", "VPWR": "vdd"}
+ALIAS_BUFFER = "sky130_fd_sc_hd__buf_2"
 
 
 def kit_pin_orders(spice_path):
@@ -54,9 +55,18 @@ def port_list(module):
 def convert(netlist, top, orders, subckt_name):
     module = netlist["modules"][top]
     names = bit_names(module)
+    aliases = []
+    port_of_bit = {}
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
-            names[bit] = name if len(port["bits"]) == 1 else f"{name}_{index}"
+            pin = name if len(port["bits"]) == 1 else f"{name}_{index}"
+            if bit in port_of_bit:
+                if port["direction"] != "output":
+                    raise ValueError(f"port {pin} shares its net with port {port_of_bit[bit]}")
+                aliases.append((port_of_bit[bit], pin))
+            else:
+                port_of_bit[bit] = pin
+                names[bit] = pin
 
     def net(bit):
         if bit == "0":
@@ -83,6 +93,9 @@ def convert(netlist, top, orders, subckt_name):
             else:
                 raise ValueError(f"pin {pin} of {kind} is not connected")
         lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
+    # Two outputs that Yosys merged into one net each keep a driver of their own.
+    for index, (source, pin) in enumerate(aliases):
+        lines.append(f"xalias{index} {source} vss vss vdd vdd {pin} {ALIAS_BUFFER}")
     lines.append(f".ends {subckt_name}")
     return "\n".join(lines) + "\n"
 
