@@ -304,3 +304,16 @@ by an inverter. The scratch decks named below drive the line and
    tail. On the landed cell the figures are unchanged (0.276 mV rms at
    ``tt``, 0.319 mV rms at ``ss_hot``). A scratch netlist with the pair
    widened from 2 to 4 um gave 0.249 mV rms at ``tt``.
+
+6.3 Top plate unsettled at the slow corners
+   The first whole runs at every corner read 100 mV at 20 MHz 8.9% low at
+   ``ss_cold`` and 6.5% low at ``ss_hot`` (``signoff sim signoff/munas.toml
+   channel --corner ss_cold,ss_hot --at fsig=20e6 --at vpk=0.1 --at
+   nsteps=8``). The top plate held 6.5 mV above ``vout`` when the sampling
+   switch opened, because near 0.9 V at ``ss_cold`` the LVT NMOS of the
+   4/0.15 and 8/0.35 um top-plate switch is off and the PMOS alone gave a
+   time constant of about 40 ns against the 10 pF array, while the sample
+   phase lasts three SAR clocks. A run with eight sampling clocks (a scratch
+   copy of the logic) brought the top plate within 0.2 mV of ``vout``,
+   which located the cause. The switch is now 16/0.15 and 32/0.35 um with a
+   ``inv_2`` driver, and the same runs read 1.9% and 1.8% low.

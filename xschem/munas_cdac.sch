@@ -198,18 +198,18 @@ T {terminating unit, bottom plate on vss, makes 1024 units} 2980 -420 0 0 0.3 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 40 0 0 {name=C10 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF m=@MF mult=@MF"}
 C {devices/lab_pin.sym} 3150 10 0 0 {name=l121 lab=top}
 C {devices/lab_pin.sym} 3150 70 0 0 {name=l122 lab=vss}
-T {top-plate switch, LVT so it conducts near 1.0 V at ss_cold (about 0.5 kOhm)} 0 240 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 360 0 0 {name=MN10 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {top-plate switch, LVT. Near 0.9 V at ss_cold the NMOS is off and the PMOS alone gives about 1 kOhm, so the 10 pF array settles within the three sampling clocks} 0 240 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 360 0 0 {name=MN10 W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 0 360 0 0 {name=l123 lab=sample}
 C {devices/lab_pin.sym} 40 330 0 1 {name=l124 lab=vout}
 C {devices/lab_pin.sym} 40 360 0 1 {name=l125 lab=vss}
 C {devices/lab_pin.sym} 40 390 0 1 {name=l126 lab=top}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 360 0 0 {name=MP10 W=8 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 360 0 0 {name=MP10 W=32 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 200 360 0 0 {name=l127 lab=sample_n}
 C {devices/lab_pin.sym} 240 330 0 1 {name=l128 lab=vout}
 C {devices/lab_pin.sym} 240 360 0 1 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 240 390 0 1 {name=l130 lab=top}
-C {sky130_stdcells/inv_1.sym} 420 360 0 0 {name=xis VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 420 360 0 0 {name=xis VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 380 360 0 0 {name=l131 lab=sample}
 C {devices/lab_pin.sym} 460 360 0 1 {name=l132 lab=sample_n}
 T {vref decoupling, 27 x 30 um squares, about 50 pF, holds vref while the MSB switches} 700 240 0 0 0.3 0.3 {}
