@@ -10,7 +10,11 @@
 .include spice/munas_gl.spice
 .include build/gates/munas_ctrl_gates.spice
 .include benches/tank.inc
-.option klu
+
+* Device bypass and reltol 1e-3 cut the gate-level run about fourfold. Over
+* the first 600 ns of this deck the mean supply power moved by 0.1% against
+* a run at reltol 1e-4 without bypass, and a 50 ps step cap moved it by 0.1%.
+.option klu bypass=1 reltol=1e-3
 
 *-----------------------------------------------------------------------------
 * supplies, tank and clock

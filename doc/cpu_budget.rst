@@ -5,72 +5,84 @@ Munas CPU budget
 1 Measured cost
 ===============
 
-The bench list was built from measured runs, not from the plan's estimate.
-Every figure below comes from ngspice runs on this 8-core machine with one
-thread per run, on the schematic netlists at the typical corner, and names
-the run that made it.
+The bench list is built from measured runs. Every figure below comes from
+ngspice on this 8-core machine with one thread per run, on the schematic
+netlists, and names the run that made it. CPU seconds are ngspice's own
+``rusage`` figures as the benches print them (``cpu_*_s``).
+
+The table below gives the cost of each kind of run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 44
+   :widths: 36 24 40
 
    * - Run
      - Cost
      - Source
-   * - front end (squarer, delay line, phase generator, integrator), 325 ns at
-       20 MHz, 0.1 ns step
-     - 87 to 106 CPU s, 3300 time points, 4.4 Newton iterations a point
-     - scratch deck of the trim search, ``rusage all``, four runs sharing the
-       machine
-   * - the same, 0.2 ns step
-     - 79 CPU s, but the line delay 0.8 ns short of a 0.05 ns run
-     - same scratch deck
-   * - one trim search (codes 0 and 31, then one more), 20 MHz
-     - 780 to 840 CPU s per edge run
-     - ``signoff sim signoff/munas.toml edge --corner tt``, first version
-   * - whole channel, offset transient (tone off, N = 8, one conversion of
-       about 2.4 us), 0.5 ns step
-     - over 35 CPU min, unfinished when the bench's 40-minute limit stopped it
-     - ``signoff sim signoff/munas.toml channel --corner tt``, 17.5 MHz run
+   * - delay line alone with its bias and load, 400 ns at code 16, ``tt``
+     - 17.2 CPU s for the first-cut line of 313 transistors, 0.9 CPU s for
+       the line of 41 transistors
+     - scratch decks of the delay-line design, not kept
+   * - whole channel, 300 mV at 17.5 MHz, ``tt``, no ``xtrtol``: trim,
+       offset transient, transient of two conversions
+     - 68 + 419 + 724 CPU s, 20.2 CPU min in all
+     - ``signoff sim signoff/munas.toml channel --corner tt``
+   * - one trimmed conversion, 100 mV at 20 MHz, without and with
+       ``xtrtol = 7``
+     - 448 and 236 CPU s at ``tt``, 451 and 232 CPU s at ``ss_cold``
+     - ``make xtrtol-check``
+   * - whole channel with ``xtrtol = 7``, 100 mV at 20 MHz and 500 mV at
+       15 MHz, every corner
+     - trim 56 to 86 s, offset 160 to 310 s, two conversions 380 to 480 s,
+       10 to 14 CPU min a run
+     - ``signoff sim signoff/munas.toml channel`` at each row's setting
+   * - edge bench, trim search and squarer over amplitude, every corner and
+       frequency
+     - 59 to 122 CPU s a run
+     - ``signoff sim signoff/munas.toml edge``
+   * - gate-level power deck, first 600 ns (operating point, reset, first
+       steps), ``tt``
+     - 4965 time points and 708 CPU s at ``reltol`` 1e-4, 1767 time points
+       and 193 CPU s with device bypass and ``reltol`` 1e-3, operating
+       point included
+     - scratch copies of the power deck, kept out of the tree
    * - gate-level power bench, one conversion at 20 MHz
-     - over 20 CPU min, unfinished when stopped
+     - 2.09 us of conversion in 11.3 minutes of wall time on a loaded machine
      - ``signoff sim signoff/munas.toml power --corner tt``
-   * - every run of CI with the budgets below
-     - 34 min wall on 8 cores
-     - ``.ci/run`` on a clean clone, 2026-12-20
 
-Device evaluation dominates: the matrix load took 40 of 54 s of analysis in
-the profiled front-end run, for about 1000 transistors of which the delay
-line holds 313 and the phase generator's kit cells about 170. Tolerances do
-not help: raising ``abstol`` and ``vntol`` tenfold saved 8%. Device bypass
-saved 25% but let a later operating point settle on a false solution with
-every kit buffer at mid-rail, so it is not used. KLU saved about 15%.
+Two settings were each checked against a run without them before the
+benches relied on them. ``xtrtol = 7`` in the channel decks moved ``vout``
+at the end of integration by 0.028 mV at ``tt`` and 0.052 mV at ``ss_cold``
+and the ``vin`` amplitude by 0.005% and 0.003%, within the 0.1 mV and 0.05%
+that the plan allows (``make xtrtol-check``, 100 mV at 20 MHz). In the power
+deck, over its first 600 ns at ``tt``, a 50 ps step cap moved the mean
+supply power from 0.8110 to 0.8102 mW, and device bypass with ``reltol``
+1e-3 moved it from 0.8086 to 0.8091 mW.
 
 2 What it led to
 ================
 
-One whole-channel conversion costs far more than the plan's 7 to 15 CPU
-minutes, so the channel bench as planned (a trim search, an offset transient
-and a transient of two conversions, at nine row settings) needs an estimated 15 CPU hours (nine runs of about 100 CPU minutes, scaled
-from the offset transient's rate), far beyond CI's 120 minutes on 8 cores. The following was
-decided from these figures.
+The first-cut channel cost over 35 CPU minutes for one conversion. Three
+changes brought a whole channel run, with its trim, offset transient and two
+conversions, to 10 to 14 CPU minutes.
 
-- The trim search runs three anchor codes (0, 16, 31) in one deck and takes
-  the code where the mean edge error crosses zero, instead of a search over
-  all 32 codes. The edge bench adds one run at that code to measure its
-  error; the channel bench keeps the interpolated code.
-- The squarer's delay over amplitude comes from a deck of three squarers on
-  three tanks, not from three more front-end runs.
-- Static pins of the channel bench are driven through 1 kOhm instead of
-  kit buffers, which removes about 140 transistors.
-- The channel bench keeps its full structure and a budget of 10 minutes a
-  run, and so does the power bench. Their rows stand in
-  ``signoff/pending`` until the channel is made cheap enough to finish; the
-  candidates are fewer delay-line transistors, a smaller phase generator and
-  fewer time points in the SAR phase.
+- The delay line is two starved stages with switched loads, 41
+  transistors in place of 313.
+- The channel decks set ``xtrtol = 7`` after the comparison above.
+- The trim runs two pairs of codes and a check on the front end alone
+  instead of a sweep.
+
+The gate-level power bench was slowed by two faults of its own. A control
+output left undriven by the gate writer made the operating point fall back
+to gmin stepping (see the failure notes), and the deck carried a 50 ps step
+cap. Device bypass and ``reltol`` 1e-3 cut its time points by 2.8 times at
+the cost above.
+
+Each bench's ``minutes`` in ``signoff/munas.toml`` is set at about twice its
+worst measured run and never over 30.
 
 3 CI
 ====
 
-CI prints the wall time of the whole run and, from ``benches/cpu_report.py``,
-the CPU seconds that each bench run reported.
+CI prints the wall time of the whole run and, from
+``benches/cpu_report.py``, the CPU seconds of every bench run.

@@ -204,6 +204,20 @@ by an inverter. The scratch decks named below drive the line and
    at the operating point (for example, the dump switches closed while
    idle).
 
+4.7 Slow-corner gain loss not from tracking
+   With the top plate settled (see 6.3) the channel reads 100 mV at 20 MHz
+   about 2% lower at the ``ss`` corners than at ``tt``, and 500 mV at
+   15 MHz about 1% lower at ``ss_hot`` (``signoff sim signoff/munas.toml
+   channel`` at both row settings). Tracking through the sampling gates was
+   the first suspect, because near 1.0 V at the ``ss`` corners their LVT
+   NMOS is off. A run with the X-side and bottom-plate gates of ``Csp`` and
+   ``Csn`` at 12/0.15 and 36/0.35 um in place of 6/0.15 and 12/0.35 um made
+   it worse: 100 mV read 4.1% low at ``ss_hot``, and the mean of X rose to
+   11 to 17 mV above ``vref`` at ``tt`` from the larger charge injection.
+   The gates were put back. The cause of the loss is not found yet, and the
+   ``Ci`` fraction is set so that ``code_typical`` and the slow corners
+   share the margin.
+
 5 Benches
 =========
 
@@ -317,3 +331,19 @@ by an inverter. The scratch decks named below drive the line and
    copy of the logic) brought the top plate within 0.2 mV of ``vout``,
    which located the cause. The switch is now 16/0.15 and 32/0.35 um with a
    ``inv_2`` driver, and the same runs read 1.9% and 1.8% low.
+
+7 Channel
+=========
+
+7.1 Gain set end to end
+   The first whole conversion at ``tt`` (300 mV at 17.5 MHz, N = 8, run
+   with a scratch two-stage stand-in for the delay line before the new line
+   was in) read 308.5 against an ideal 305.47 from the 298.31 mV measured at
+   ``vin``, 0.99% high, with ``Ci`` sized from the integrator step bench
+   alone. The ``Ci`` unit's fractional square went from 15.12 to 15.28 um,
+   and the same run with the new line read 305.5 against 305.41. The larger
+   top-plate switch of 6.3 then raised the reading to 308 against 305.4,
+   0.85% high. With ``Csp`` and ``Csn`` reading about 2% low at the ``ss``
+   corners (see 4.7), the fraction is now 15.31 um, which puts
+   ``code_typical`` near half its limit. Every run here is ``signoff sim
+   signoff/munas.toml channel --corner tt`` at 300 mV and 17.5 MHz.

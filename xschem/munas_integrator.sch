@@ -276,7 +276,7 @@ T {integrating capacitors: N units of Ci; the unit is sized to set the end-to-en
 T {Units not selected are switched off at both plates and parked on vref, so they never load vout.} 0 160 0 0 0.22 0.22 {}
 T {Ci unit: one unit cell and one fractional square in parallel} 0 130 0 0 0.22 0.22 {}
 C {devices/code_shown.sym} 900 380 0 0 {name=ci_fraction only_toplevel=false
-value=".param ci_frac = 15.28"}
+value=".param ci_frac = 15.31"}
 T {ci_frac, the fractional square's side in um, is the one gain trim of the channel:
 the first whole conversion at tt sets it for an end-to-end gain of 1.0} 900 440 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 220 0 0 {name=Ci1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}

@@ -54,7 +54,9 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
     make demo
 
-At present one whole-channel conversion costs over 35 CPU minutes, beyond the channel bench's 10-minute budget, so the demo ends on that time-out without a code until the channel is made cheaper.
+The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 12 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
+
+The check of ngspice's XSPICE time-step tolerance that the channel decks rely on is `make xtrtol-check`, which compares one conversion with and without `xtrtol = 7` at 100 mV and 20 MHz at `tt` and `ss_cold`.
 
 Build everything from source and run the checks, as CI does:
 
@@ -75,5 +77,5 @@ The tree below holds every source. Generated netlists and reports go to `build/`
 | `benches/` | ngspice decks, command benches and the shared tank |
 | `tools/` | the gate-netlist writer |
 | `signoff/` | the locked limits, the configuration and `pending` |
-| `tests/` | unit tests of the measures, planted faults |
+| `tests/` | unit tests of the measures and the gate writer, test inputs in `cases/`, planted faults |
 | `doc/` | design review record, CPU budget, design failure notes |
