@@ -33,13 +33,14 @@ The table below gives the cost of each kind of run.
      - ``make xtrtol-check``
    * - whole channel with ``xtrtol = 7``, 100 mV at 20 MHz and 500 mV at
        15 MHz, every corner
-     - trim 56 to 86 s, offset 160 to 310 s, two conversions 380 to 480 s,
-       10 to 14 CPU min a run
-     - ``signoff sim signoff/munas.toml channel`` at each row's setting
+     - trim 56 to 86 s, offset 160 to 310 s, two conversions 370 to 580 s,
+       712 to 1002 CPU s a run in CI
+     - ``signoff sim signoff/munas.toml channel`` at each row's setting,
+       and ``.ci/run`` on a clean clone
    * - edge bench, trim search and squarer over amplitude, every corner and
        frequency
-     - 59 to 122 CPU s a run
-     - ``signoff sim signoff/munas.toml edge``
+     - 59 to 160 CPU s a run
+     - ``signoff sim signoff/munas.toml edge`` and ``.ci/run``
    * - gate-level power deck, first 600 ns (operating point, reset, first
        steps), ``tt``
      - 4965 time points and 708 CPU s at ``reltol`` 1e-4, 1767 time points
@@ -47,8 +48,8 @@ The table below gives the cost of each kind of run.
        point included
      - scratch copies of the power deck, kept out of the tree
    * - gate-level power bench, one conversion at 20 MHz
-     - 2.09 us of conversion in 11.3 minutes of wall time on a loaded machine
-     - ``signoff sim signoff/munas.toml power --corner tt``
+     - 2.09 us of conversion in 570 s of wall time on a core of its own
+     - ``.ci/run`` on a clean clone, 2026-12-20
 
 Two settings were each checked against a run without them before the
 benches relied on them. ``xtrtol = 7`` in the channel decks moved ``vout``
@@ -64,7 +65,7 @@ supply power from 0.8110 to 0.8102 mW, and device bypass with ``reltol``
 
 The first-cut channel cost over 35 CPU minutes for one conversion. Three
 changes brought a whole channel run, with its trim, offset transient and two
-conversions, to 10 to 14 CPU minutes.
+conversions, to 12 to 17 CPU minutes.
 
 - The delay line is two starved stages with switched loads, 41
   transistors in place of 313.
@@ -85,4 +86,7 @@ worst measured run and never over 30.
 ====
 
 CI prints the wall time of the whole run and, from
-``benches/cpu_report.py``, the CPU seconds of every bench run.
+``benches/cpu_report.py``, the CPU seconds of every bench run. The
+``.ci/run`` on a clean clone on 2026-12-20 took 1598 s of wall time on 8
+cores, for 9905 s of bench time in all. Its nine channel runs were the
+longest single runs.

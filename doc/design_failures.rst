@@ -251,8 +251,8 @@ by an inverter. The scratch decks named below drive the line and
    finished after 35 CPU minutes, about five times the plan's estimate. The
    first-cut delay line was the cause (see 3.4), together with ngspice's
    cut of ``trtol`` for XSPICE devices. With the new line one whole channel
-   run (trim, offset transient, two conversions) costs about 18 CPU minutes
-   without ``xtrtol`` and about half of that with it; see the CPU budget.
+   run (trim, offset transient, two conversions) costs about 20 CPU minutes
+   without ``xtrtol`` and 12 to 17 with it; see the CPU budget.
 
 5.6 Transfers of the earlier conversion counted
    The channel bench counted ``phi2`` pulses in a fixed window of 80 SAR

@@ -19,30 +19,39 @@ The tone at `vin` is squared, delayed by a trimmed current-starved line and turn
 
 The table gives every row of the specification with the figure measured so far. Schematic figures use the xschem netlists with junction areas and estimated wire loads. A row marked pending stands in `signoff/pending` with its reason.
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-20 (the `signoff run` of `signoff/munas.toml` inside it), on the schematic netlists, and is the worst over the row's corners. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-20 (the `signoff run` of `signoff/munas.toml` inside it, SIGNOFF OPEN, 26.6 minutes of wall time on 8 cores), on the schematic netlists, and is the worst over the row's corners, with the margin to the limit. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built.
 
-| Row | Limit | Value | Where | Source | Status |
-|---|---|---|---|---|---|
-| `code_typical` | at most 1 % | not measured | tt | schematic | pending: the channel bench does not finish within its 10 minutes |
-| `code_100mv_20mhz` | at most 3 % | not measured | every corner | schematic | pending, as above |
-| `code_500mv_15mhz` | at most 3 % | not measured | every corner | schematic | pending, as above |
-| `untrimmed_100mv_20mhz`, `untrimmed_500mv_15mhz` | printed | not measured | every corner | schematic | stretch, as above |
-| `single_trim_27c` | printed | not measured | | model | stretch, model not built |
-| `mismatch_yield` | at least 0.95 | not measured | ss_cold | model | pending, not built |
-| `integrator_settling` | at most 30 ns | 27.3 ns | ss_hot, N = 1 | schematic | met (9.6 to 27.3 ns) |
-| `sampling_edge` | at most 1 ns | 0.63 ns | ss_hot, 15 MHz | schematic | met (0.27 to 0.63 ns) |
-| `comparator_noise` | at most 0.4 mV | 0.32 mV | ss_hot | schematic, `.noise` estimate | met (0.19 to 0.32 mV) |
-| `adc_enob` | at least 8.7 bit | not measured | | model | pending, not built |
-| `supply_power` | at most 6 mW | not measured | tt | schematic | pending: the gate-level conversion does not finish within 10 minutes |
-| `ota_stability` | at least 60 deg | 63.1 deg | ff_cold, N = 8 | schematic | met (63.1 to 73.6 deg) |
-| `gain_stage_stability` | at least 60 deg | 73.4 deg | ss_cold | schematic | met (73.4 to 87.6 deg) |
-| `startup` | at most 20 us | 12.3 us | ss_hot | schematic | met (5.3 to 12.3 us) |
-| `model_agreement` | at most 1.5 % | not measured | | model | pending, not built |
-| `logic_bench`, `logic_reset`, `logic_routed`, four slack rows | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured | | | pending, not built |
-| `x_offset_100mv`, `x_offset_500mv`, `phi2_count` (project) | at most 2 mV, 0 | not measured | every corner | schematic | pending, as the channel rows |
-| `x_offset_edge` (project) | at most 2 mV | 5.74 mV | ss_hot, 15 MHz | schematic | missed (2.87 to 5.74 mV), pending |
-| `cdac_slope` (project, stretch) | printed | 0.51 to 0.74 % | every corner | schematic | printed |
-| `squarer_spread` (project, stretch) | printed | 0.12 to 0.97 ns | every corner | schematic | printed, over the 0.5 ns of the plan at the ss corners |
+| Row | Limit | Value | Margin | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| `code_typical` | at most 1 % | 0.53 % | 0.47 % | tt | schematic | met |
+| `code_100mv_20mhz` | at most 3 % | 2.83 % | 0.17 % | ss_hot | schematic | met (1.06 to 2.83 %) |
+| `code_500mv_15mhz` | at most 3 % | 1.28 % | 1.72 % | ss_hot | schematic | met (0.09 to 1.28 %) |
+| `untrimmed_100mv_20mhz` | printed | 19.4 % | | ss_cold | schematic | stretch (2.9 to 19.4 %) |
+| `untrimmed_500mv_15mhz` | printed | 3.67 % | | ff_cold | schematic | stretch (0.19 to 3.67 %) |
+| `single_trim_27c` | printed | not measured | | | model | stretch, model not built |
+| `mismatch_yield` | at least 0.95 | not measured | | ss_cold | model | pending, not built |
+| `integrator_settling` | at most 30 ns | 27.4 ns | 2.6 ns | ss_hot, N = 1 | schematic | met (9.8 to 27.4 ns) |
+| `sampling_edge` | at most 1 ns | 0.55 ns | 0.45 ns | ff_cold, 17.5 MHz | schematic | met (0.30 to 0.55 ns) |
+| `comparator_noise` | at most 0.4 mV | 0.32 mV | 0.08 mV | ss_hot | schematic, `.noise` estimate | met (0.19 to 0.32 mV) |
+| `adc_enob` | at least 8.7 bit | not measured | | every corner | model | pending, not built |
+| `supply_power` | at most 6 mW | 0.81 mW | 5.19 mW | tt, 20 MHz | schematic, logic as kit gates | met |
+| `ota_stability` | at least 60 deg | 63.1 deg | 3.1 deg | ff_cold, N = 8 | schematic | met (63.1 to 73.6 deg) |
+| `gain_stage_stability` | at least 60 deg | 73.4 deg | 13.4 deg | ss_cold | schematic | met (73.4 to 87.6 deg) |
+| `startup` | at most 20 us | 11.1 us | 8.9 us | ss_cold | schematic | met (5.1 to 11.1 us) |
+| `model_agreement` | at most 1.5 % | not measured | | | model | pending, not built |
+| `logic_bench`, `logic_reset`, `logic_routed`, four slack rows | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not measured | | | | pending, not built |
+| `phi2_count` (project) | 0 | 0 | | every corner, N = 8 | schematic | met |
+| `x_offset_100mv` (project) | at most 2 mV | 4.65 mV | | ss_hot | schematic | missed (0.54 to 4.65 mV), pending |
+| `x_offset_500mv` (project) | at most 2 mV | 9.36 mV | | tt | schematic | missed (5.58 to 9.36 mV), pending |
+| `x_offset_edge` (project) | at most 2 mV | 5.97 mV | | ss_hot, 15 MHz | schematic | missed (2.54 to 5.97 mV), pending |
+| `cdac_slope` (project, stretch) | printed | 1.42 % | | every corner | schematic | printed (0.78 to 1.42 %) |
+| `cdac_dnl` (project, stretch) | at most 0.5 LSB | 0.14 LSB | | ff_cold, 20 seeds | schematic, mismatch | met (0.03 to 0.14 LSB) |
+| `squarer_spread` (project, stretch) | printed | 0.97 ns | | ss_cold, 20 MHz | schematic | printed, over the 0.5 ns of the plan at the ss corners |
+| `integrator_hold_noise_n1`, `_n8` (project, stretch) | printed | 0.088 and 0.086 mV | | ss_hot | schematic, `.noise` estimate | printed |
+| `delay_d0`, `delay_d31`, `delay_lsb` (project, stretch) | printed | 4.87 to 5.58, 20.59 to 24.77, 0.51 to 0.62 ns | | every corner | schematic | printed |
+| `delay_rise_fall`, `delay_nonlinearity` (project, stretch) | printed | 0.085 and 0.027 ns | | ff_cold, ss_cold | schematic | printed |
+
+The channel rows are met, but the slow corners read 100 mV at 20 MHz about 2 to 3% lower than `tt`, which leaves 0.17% of margin at `ss_hot`. The cause is not found yet (`signoff/pending`, row `slow-corner-loss`).
 
 The output `code[11:0]` carries the code in quarter LSBs: the raw code times four minus the stored `offset_code`, clipped at 0.
 
@@ -54,7 +63,7 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
     make demo
 
-The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 12 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
+The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 14 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
 
 The check of ngspice's XSPICE time-step tolerance that the channel decks rely on is `make xtrtol-check`, which compares one conversion with and without `xtrtol = 7` at 100 mV and 20 MHz at `tt` and `ss_cold`.
 
