@@ -129,15 +129,20 @@ def code_at(time, waves, instant, vdd):
     return sim.bits_to_int(values, vdd / 2)
 
 
-def fractional_raw(time, waves, done, raw):
-    """Raw code with its fraction, from the top plate before the MSB trial,
-    just after it, and at the end of the conversion."""
+def msb_trial(time, waves, done):
+    """Instant of the MSB trial of the conversion that ends at DONE."""
     d9 = waves["d9"]
     rises = sim.crossings(time, d9, 0.5 * (d9.max() + d9.min()), +1)
     rises = rises[(rises < done) & (rises > done - 14 * SAR_PERIOD)]
     if rises.size == 0:
         raise sim.SimulationError("no MSB trial before done")
-    msb = rises[0]
+    return rises[0]
+
+
+def fractional_raw(time, waves, done, raw):
+    """Raw code with its fraction, from the top plate before the MSB trial,
+    just after it, and at the end of the conversion."""
+    msb = msb_trial(time, waves, done)
     top_before = np.interp(msb - 2e-9, time, waves["top"])
     top_after = np.interp(msb + 15e-9, time, waves["top"])
     lsb = (top_after - top_before) / MSB_STEP
@@ -234,12 +239,7 @@ def run(env, folder):
 def held_output(time, waves, done):
     """Integrator output just before the MSB trial of the conversion that
     ends at DONE, when the CDAC has sampled it."""
-    d9 = waves["d9"]
-    rises = sim.crossings(time, d9, 0.5 * (d9.max() + d9.min()), +1)
-    rises = rises[(rises < done) & (rises > done - 14 * SAR_PERIOD)]
-    if rises.size == 0:
-        raise sim.SimulationError("no MSB trial before done")
-    return float(np.interp(rises[0] - 2e-9, time, waves["vout"]))
+    return float(np.interp(msb_trial(time, waves, done) - 2e-9, time, waves["vout"]))
 
 
 def compare_xtrtol(env, folder, xtrtol):

@@ -263,27 +263,27 @@ def search(env, fsig, vpk, folder, extra_codes=()):
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
     than half an LSB. EXTRA_CODES are run with the first pair."""
-    first = sorted(set(FIRST_PAIR) | set(extra_codes))
-    results, cpu = sweep(env, fsig, vpk, folder, first, "first")
+    results = {}
+    cpu = 0.0
+
+    def run(codes, tag):
+        nonlocal cpu
+        codes = [code for code in codes if code not in results]
+        if codes:
+            more, more_cpu = sweep(env, fsig, vpk, folder, codes, tag)
+            results.update(more)
+            cpu += more_cpu
+
+    run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")
     low, high = bracket(estimated_code(results, *FIRST_PAIR))
-    second = [code for code in (low, high) if code not in results]
-    if second:
-        more, more_cpu = sweep(env, fsig, vpk, folder, second, "second")
-        results.update(more)
-        cpu += more_cpu
+    run([low, high], "second")
     lsb = abs(results[high]["line"] - results[low]["line"])
-    code = zero_code(results, low, high)
-    if code not in results:
-        more, more_cpu = sweep(env, fsig, vpk, folder, [code], "check")
-        results.update(more)
-        cpu += more_cpu
-    for run in range(EXTRA_RUNS):
+    run([zero_code(results, low, high)], "check")
+    for attempt in range(EXTRA_RUNS):
         neighbour = next_code(results, best_code(results), lsb)
         if neighbour is None:
             break
-        more, more_cpu = sweep(env, fsig, vpk, folder, [neighbour], f"neighbour{run}")
-        results.update(more)
-        cpu += more_cpu
+        run([neighbour], f"neighbour{attempt}")
     return results, best_code(results), cpu
 
 
