@@ -29,8 +29,13 @@ def run(env, folder):
     figures["edge_peak_ns"] = best["peak"] * 1e9
     figures["edge_trough_ns"] = best["trough"] * 1e9
     figures["error_ns"] = max(abs(best["peak"]), abs(best["trough"])) * 1e9
-    figures["x_offset_mv"] = best["x_offset"] * 1e3
-    figures["x_offset_abs_mv"] = abs(best["x_offset"]) * 1e3
+    figures["x_offset_start_mv"] = best["x_offset"] * 1e3
+
+    # X offset once the high-pass node has settled, at the trimmed code
+    x_offset, more_cpu = frontend.settled_x_offset(env, fsig, vpk, folder, trim)
+    cpu += more_cpu
+    figures["x_offset_mv"] = x_offset * 1e3
+    figures["x_offset_abs_mv"] = abs(x_offset) * 1e3
 
     # the line's span beside the delay that lands the peak edge on the peak
     need = best["line"] - best["peak"]

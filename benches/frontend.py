@@ -14,6 +14,10 @@ PERIODS_SETTLE = 2
 PERIODS_MEASURE = 2
 TSTEP = "0.1n"
 
+# X settles with a time constant near 0.45 us
+X_SETTLE = 2e-6
+X_TSTEP = "0.5n"
+
 # loaded input of vin with the samplers running, from the channel bench at tt
 CLOAD = "0.6p"
 GLOAD = "12.5u"
@@ -25,10 +29,11 @@ def static_source(name, node, volts):
             f"xb{name} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
 
 
-def deck(env, fsig, vpk, codes, tag):
+def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP):
     """One deck that runs a transient for every delay code in CODES."""
     period = 1.0 / fsig
-    tstop = (PERIODS_SETTLE + PERIODS_MEASURE + 0.5) * period
+    if tstop is None:
+        tstop = (PERIODS_SETTLE + PERIODS_MEASURE + 0.5) * period
     vdd = env["vdd"]
     lines = [f"* munas front end, {tag}",
              f".include {env['header']}",
@@ -59,8 +64,8 @@ def deck(env, fsig, vpk, codes, tag):
               "xbias vdd 0 ibias iota idl munas_bias",
               "xsq vdd 0 vin clk_off offset_mode sq munas_squarer",
               "xdl vdd 0 sq trim0 trim1 trim2 trim3 trim4 idl dl munas_delayline",
-              "xpg vdd 0 sq dl rst_n int_en en_clr sxp sbp sxn sbn phi2 phi2d srn step_clk munas_phasegen",
-              "xint vdd 0 vin vref vout sxp sbp sxn sbn phi2 phi2d srn rst_int n2 n4 n8 iota munas_integrator",
+              "xpg vdd 0 sq dl rst_n int_en en_clr sxp sbp sxn sbn phi2 phi2d srn step_clk sxp2 sxn2 munas_phasegen",
+              "xint vdd 0 vin vref vout sxp sbp sxn sbn phi2 phi2d srn sxp2 sxn2 rst_int n2 n4 n8 iota munas_integrator",
               "",
               ".control",
               "set num_threads=1",
@@ -69,7 +74,7 @@ def deck(env, fsig, vpk, codes, tag):
         for bit in range(5):
             level = vdd if (code >> bit) & 1 else 0
             lines.append(f"alter vtrim{bit} dc={level}")
-        lines.append(f"tran {TSTEP} {tstop:.6g}")
+        lines.append(f"tran {tstep} {tstop:.6g}")
         lines.append(f"wrdata frontend_{tag}_{code}.txt v(vin) v(sq) v(dl) v(sbp) v(sbn) "
                      "v(sxp) v(sxn) v(xint.x) v(vref)")
         lines.append("destroy all")
@@ -166,6 +171,21 @@ def sweep(env, fsig, vpk, folder, codes, tag):
                          "x_offset": sim.window_mean(time, waves["x"] - waves["vref"],
                                                      end - 2 / fsig, end)}
     return results, cpu
+
+
+def settled_x_offset(env, fsig, vpk, folder, code):
+    """Mean of v(X) - vref over the last two periods of a transient of
+    X_SETTLE at CODE, with the samplers dumping, and its CPU time. The
+    trim runs end while X still carries the start of the tone and the
+    first kicks of the samplers, which decay with Rhp * Chp."""
+    folder = Path(folder)
+    text = deck(env, fsig, vpk, [code], "settled", tstop=X_SETTLE, tstep=X_TSTEP)
+    _, cpu = sim.run_deck(text, folder, "frontend_settled")
+    time, waves = sim.read_wrdata(folder / f"frontend_settled_{code}.txt", NAMES)
+    end = time[-1]
+    if end < 0.99 * X_SETTLE:
+        raise sim.SimulationError(f"settling run ended at {end:.3g} s")
+    return sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end), cpu
 
 
 def squarer_delays(env, fsig, amplitudes, folder):

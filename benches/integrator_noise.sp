@@ -38,7 +38,7 @@ xbn8    n8_s     0 0 vdd vdd n8     sky130_fd_sc_hd__buf_2
 *-----------------------------------------------------------------------------
 * integrator and the tracking CDAC
 *-----------------------------------------------------------------------------
-xint vdd 0 vin vref vout lo lo lo lo lo lo lo lo n2 n4 n8 iota munas_integrator
+xint vdd 0 vin vref vout lo lo lo lo lo lo lo lo lo lo n2 n4 n8 iota munas_integrator
 xcdac vdd 0 vref vout top hi lo lo lo hi lo hi lo lo lo lo munas_cdac
 
 * In hold the virtual ground floats, so the operating point would rest on the

@@ -202,7 +202,7 @@ by an inverter. The scratch decks named below drive the line and
    2 us to recover. No switch change is in the design yet. A fix needs a
    dummy sized over the corners and a defined state of the sampling plates
    at the operating point (for example, the dump switches closed while
-   idle).
+   idle). The cause and the fix that was kept are in 4.8.
 
 4.7 Slow-corner gain loss not from tracking
    With the top plate settled (see 6.3) the channel reads 100 mV at 20 MHz
@@ -217,6 +217,55 @@ by an inverter. The scratch decks named below drive the line and
    The gates were put back. The cause of the loss is not found yet, and the
    ``Ci`` fraction is set so that ``code_typical`` and the slow corners
    share the margin.
+
+4.8 Sampler kicks lifted the mean of X
+   The shift of 4.6 grows with the tone because of the sampling pattern,
+   not the switches. Each sampler starts from ``vref`` and draws
+   ``Cs * (X - vref)`` from X while it tracks, so X steps down by about
+   ``Cs / Chp`` of the tone at the peak sample and back up at the trough
+   sample. Both samples fall in the sample cycle and none in the transfer
+   cycle, so X spends a quarter of every two periods below its level and
+   the mean of X rises through ``Rhp`` until the samplers' charge balances.
+   An ideal-switch model of the node gives the sign and about half the
+   size (2.7 mV at 300 mV and 17.5 MHz), the rest coming from the switches'
+   channel charge.
+
+   The fix adds a pair of balance samplers to ``munas_integrator``, each a
+   sampling unit with the sampling switch of ``Csp`` or ``Csn``, driven by
+   ``munas_phasegen`` with the same peak and trough windows in the transfer
+   cycle and reset to ``vref`` in the sample cycle. X then takes one kick
+   every half period. The alternatives were run first on the front end at
+   the trimmed code, with the integrator's netlist edited and the transient
+   stretched to 2 or 2.5 us (scratch decks, not kept). The table gives the
+   mean of v(X) - ``vref`` over the last two periods, in mV.
+
+   ============================================  =========  ==========  ==========  ==========
+   Case                                          tt         ss_hot      ss_hot      ff_cold
+                                                 500 mV     500 mV      100 mV      500 mV
+                                                 15 MHz     15 MHz      20 MHz      15 MHz
+   ============================================  =========  ==========  ==========  ==========
+   as drawn                                      +8.98                  +3.53
+   ``Chp`` 32 units, ``Rhp`` 50 kOhm             +2.96
+   ``Chp`` 32 units, ``Rhp`` 25 kOhm             +1.87
+   balance samplers                              +0.85      -0.60       -0.96       +0.27
+   balance samplers, ``Rhp`` 100 kOhm            +0.72
+   ============================================  =========  ==========  ==========  ==========
+
+   The runs end at 2.5 us at ``tt`` and 2 us elsewhere, where X still moves
+   by a few tenths of a mV. A larger ``Chp`` with a smaller ``Rhp`` takes
+   the shift down only in proportion and loads the tank (vin fell 3% with
+   25 kOhm), so it was not kept. The balance samplers cost two sampling
+   units, eight LVT switches and two inverters, and load ``vin`` by about
+   0.7% more at 500 mV.
+
+   The edge bench read X about 200 ns after the tone starts, before the
+   high-pass node settles, which gave its start-up transient (-6.7 mV at
+   ``tt`` and -10.7 mV at ``ss_hot``, 300 mV at 15 MHz, with the balance
+   samplers). It now runs one more transient of 2 us at the trimmed code,
+   with a 0.5 ns step, and reads X over its last two periods: +0.44 mV at
+   ``tt`` and -1.12 mV at ``ss_hot`` (``signoff sim signoff/munas.toml edge
+   --corner tt,ss_hot --at fsig=15e6 --at vpk=0.3``). The start-up figure
+   is still printed as ``x_offset_start_mv``.
 
 5 Benches
 =========

@@ -214,13 +214,13 @@ the test or run that covers it.
    * - DR-17
      - X sits off ``vref`` with the samplers running.
      - minor
-     - Not fixed. A one-corner experiment showed that the settled shift is
-       +6.8 mV with the tone and +1.3 mV without it at ``tt``, that a
-       larger NMOS makes it worse, so the PMOS gate area is not the cause,
-       and that the edge bench's negative reading is a start-up transient.
-       The stored offset takes out only the tone-off part.
-     - ``x_offset_edge``, ``x_offset_100mv`` and ``x_offset_500mv``, unmet
-       and pending. See the integrator's failure note on X.
+     - Fixed. The shift that grew with the tone came from the samplers'
+       kicks, both in the sample cycle, not from the switches' gate area.
+       Balance samplers in the transfer cycle kick X every half period,
+       and the edge bench reads X once it has settled (failure note on the
+       sampler kicks).
+     - ``x_offset_edge``, ``x_offset_100mv`` and ``x_offset_500mv`` at every
+       corner.
    * - DR-18
      - The comparator noise bench typed in its own copy of the input pair.
      - minor

@@ -17,6 +17,8 @@ C {devices/ipin.sym} -580 -800 0 0 {name=p9 lab=sbn}
 C {devices/ipin.sym} -450 -1040 0 0 {name=p10 lab=phi2}
 C {devices/ipin.sym} -450 -1010 0 0 {name=p11 lab=phi2d}
 C {devices/ipin.sym} -450 -980 0 0 {name=p12 lab=srn}
+C {devices/ipin.sym} -320 -1040 0 0 {name=p18 lab=sxp2}
+C {devices/ipin.sym} -320 -1010 0 0 {name=p19 lab=sxn2}
 C {devices/ipin.sym} -450 -950 0 0 {name=p13 lab=rst}
 C {devices/ipin.sym} -450 -920 0 0 {name=p14 lab=n2}
 C {devices/ipin.sym} -450 -890 0 0 {name=p15 lab=n4}
@@ -384,3 +386,62 @@ T {Chp bottom plate} 1040 730 0 0 0.22 0.22 {}
 C {devices/capa.sym} 1060 800 0 0 {name=Cwin m=1 value=120f}
 C {devices/lab_pin.sym} 1060 770 0 0 {name=l234 lab=vin}
 C {devices/lab_pin.sym} 1060 830 0 0 {name=l235 lab=vss}
+T {balance samplers: each takes one kick from X in the transfer cycle, at the peak and the trough, so X is kicked every half period and its mean stays on vref} 0 620 0 0 0.3 0.3 {}
+T {The samplers draw Cs*(X - vref) from X at the peak and give it back at the trough of the sample cycle only, which lifted the mean of X by 4 to 9 mV through Rhp.} 0 650 0 0 0.22 0.22 {}
+T {balance P to X: as the Csp switch} -20 700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 790 0 0 {name=MD0 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -20 790 0 0 {name=l901 lab=sxp2}
+C {devices/lab_pin.sym} 20 760 0 1 {name=l902 lab=ap2}
+C {devices/lab_pin.sym} 20 790 0 1 {name=l903 lab=vss}
+C {devices/lab_pin.sym} 20 820 0 1 {name=l904 lab=x}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 790 0 0 {name=MD1 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 100 790 0 0 {name=l905 lab=sxp2_n}
+C {devices/lab_pin.sym} 140 760 0 1 {name=l906 lab=ap2}
+C {devices/lab_pin.sym} 140 790 0 1 {name=l907 lab=vdd}
+C {devices/lab_pin.sym} 140 820 0 1 {name=l908 lab=x}
+T {balance P reset, in the sample cycle} 300 700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 790 0 0 {name=MD2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 300 790 0 0 {name=l909 lab=sxp}
+C {devices/lab_pin.sym} 340 760 0 1 {name=l910 lab=ap2}
+C {devices/lab_pin.sym} 340 790 0 1 {name=l911 lab=vss}
+C {devices/lab_pin.sym} 340 820 0 1 {name=l912 lab=vref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 790 0 0 {name=MD3 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 790 0 0 {name=l913 lab=sxp_n}
+C {devices/lab_pin.sym} 460 760 0 1 {name=l914 lab=ap2}
+C {devices/lab_pin.sym} 460 790 0 1 {name=l915 lab=vdd}
+C {devices/lab_pin.sym} 460 820 0 1 {name=l916 lab=vref}
+T {balance N to X: as the Csn switch} 620 700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 790 0 0 {name=MD4 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 790 0 0 {name=l917 lab=sxn2}
+C {devices/lab_pin.sym} 660 760 0 1 {name=l918 lab=an2}
+C {devices/lab_pin.sym} 660 790 0 1 {name=l919 lab=vss}
+C {devices/lab_pin.sym} 660 820 0 1 {name=l920 lab=x}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 790 0 0 {name=MD5 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 790 0 0 {name=l921 lab=sxn2_n}
+C {devices/lab_pin.sym} 780 760 0 1 {name=l922 lab=an2}
+C {devices/lab_pin.sym} 780 790 0 1 {name=l923 lab=vdd}
+C {devices/lab_pin.sym} 780 820 0 1 {name=l924 lab=x}
+T {balance N reset, in the sample cycle} 940 700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 790 0 0 {name=MD6 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 940 790 0 0 {name=l925 lab=sxn}
+C {devices/lab_pin.sym} 980 760 0 1 {name=l926 lab=an2}
+C {devices/lab_pin.sym} 980 790 0 1 {name=l927 lab=vss}
+C {devices/lab_pin.sym} 980 820 0 1 {name=l928 lab=vref}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 790 0 0 {name=MD7 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1060 790 0 0 {name=l929 lab=sxn_n}
+C {devices/lab_pin.sym} 1100 760 0 1 {name=l930 lab=an2}
+C {devices/lab_pin.sym} 1100 790 0 1 {name=l931 lab=vdd}
+C {devices/lab_pin.sym} 1100 820 0 1 {name=l932 lab=vref}
+T {balance capacitors: the sampling unit, plate order as Csp} 1280 700 0 0 0.22 0.22 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1340 790 0 0 {name=Cbp model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 760 0 0 {name=l933 lab=ap2}
+C {devices/lab_pin.sym} 1340 820 0 0 {name=l934 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 790 0 0 {name=Cbn model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1540 760 0 0 {name=l935 lab=an2}
+C {devices/lab_pin.sym} 1540 820 0 0 {name=l936 lab=vref}
+C {sky130_stdcells/inv_1.sym} 60 950 0 0 {name=xi11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 20 950 0 0 {name=l937 lab=sxp2}
+C {devices/lab_pin.sym} 100 950 0 1 {name=l938 lab=sxp2_n}
+C {sky130_stdcells/inv_1.sym} 240 950 0 0 {name=xi12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 200 950 0 0 {name=l939 lab=sxn2}
+C {devices/lab_pin.sym} 280 950 0 1 {name=l940 lab=sxn2_n}

@@ -22,6 +22,8 @@ B 5 -102.5 -32.5 -97.5 -27.5 {name=sbn dir=in}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=phi2 dir=in}
 B 5 -102.5 7.5 -97.5 12.5 {name=phi2d dir=in}
 B 5 -102.5 27.5 -97.5 32.5 {name=srn dir=in}
+B 5 -102.5 47.5 -97.5 52.5 {name=sxp2 dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=sxn2 dir=in}
 B 5 -102.5 67.5 -97.5 72.5 {name=rst dir=in}
 B 5 -102.5 107.5 -97.5 112.5 {name=n2 dir=in}
 B 5 -102.5 127.5 -97.5 132.5 {name=n4 dir=in}

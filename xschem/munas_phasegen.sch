@@ -14,6 +14,8 @@ C {devices/ipin.sym} -380 -440 0 0 {name=p5 lab=en_clr}
 C {devices/opin.sym} -250 -560 0 0 {name=p6 lab=sxp}
 C {devices/opin.sym} -250 -530 0 0 {name=p7 lab=sbp}
 C {devices/opin.sym} -250 -500 0 0 {name=p8 lab=sxn}
+C {devices/opin.sym} -120 -560 0 0 {name=p20 lab=sxp2}
+C {devices/opin.sym} -120 -530 0 0 {name=p21 lab=sxn2}
 C {devices/opin.sym} -250 -470 0 0 {name=p9 lab=sbn}
 C {devices/opin.sym} -250 -440 0 0 {name=p10 lab=phi2}
 C {devices/opin.sym} -250 -410 0 0 {name=p11 lab=phi2d}
@@ -134,3 +136,26 @@ C {devices/lab_pin.sym} 1060 480 0 1 {name=l62 lab=srn}
 C {sky130_stdcells/buf_2.sym} 1020 560 0 0 {name=xstep VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 980 560 0 0 {name=l63 lab=tog}
 C {devices/lab_pin.sym} 1060 560 0 1 {name=l64 lab=step_clk}
+T {balance pulses: the same windows in the transfer cycle, for the balance samplers} 1100 -250 0 0 0.3 0.3 {}
+C {sky130_stdcells/nor3_1.sym} 1220 -160 0 0 {name=xpp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 -200 0 0 {name=l501 lab=sq_n}
+C {devices/lab_pin.sym} 1160 -160 0 0 {name=l502 lab=dl}
+C {devices/lab_pin.sym} 1160 -120 0 0 {name=l503 lab=tog_n}
+C {devices/lab_pin.sym} 1280 -160 0 1 {name=l504 lab=pp2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1420 -160 0 0 {name=xsxp2d VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1380 -160 0 0 {name=l505 lab=pp2}
+C {devices/lab_pin.sym} 1460 -160 0 1 {name=l506 lab=sxp2_i}
+C {sky130_stdcells/buf_2.sym} 1620 -160 0 0 {name=xsxp2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1580 -160 0 0 {name=l507 lab=sxp2_i}
+C {devices/lab_pin.sym} 1660 -160 0 1 {name=l508 lab=sxp2}
+C {sky130_stdcells/nor3_1.sym} 1220 0 0 0 {name=xtp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1160 -40 0 0 {name=l509 lab=sq}
+C {devices/lab_pin.sym} 1160 0 0 0 {name=l510 lab=dl_n}
+C {devices/lab_pin.sym} 1160 40 0 0 {name=l511 lab=tog_n}
+C {devices/lab_pin.sym} 1280 0 0 1 {name=l512 lab=tp2}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1420 0 0 0 {name=xsxn2d VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l513 lab=tp2}
+C {devices/lab_pin.sym} 1460 0 0 1 {name=l514 lab=sxn2_i}
+C {sky130_stdcells/buf_2.sym} 1620 0 0 0 {name=xsxn2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l515 lab=sxn2_i}
+C {devices/lab_pin.sym} 1660 0 0 1 {name=l516 lab=sxn2}

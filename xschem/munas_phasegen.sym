@@ -25,5 +25,7 @@ B 5 97.5 -72.5 102.5 -67.5 {name=phi2 dir=out}
 B 5 97.5 -52.5 102.5 -47.5 {name=phi2d dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=srn dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=step_clk dir=out}
+B 5 97.5 27.5 102.5 32.5 {name=sxp2 dir=out}
+B 5 97.5 47.5 102.5 52.5 {name=sxn2 dir=out}
 T {@symname} 0 -190 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 170 0 0 0.25 0.25 {hcenter=true}
