@@ -114,6 +114,8 @@ def integrator_deck(env, fsig, vpk, nsteps, levels=STEP_LEVELS):
              f"ibias vdd ibias {env['ibias']}",
              f"vin_s vin_s 0 {pwl(vin_points(vin, vpk))}",
              "rin vin_s vin 1.1k",
+             "",
+             "* the corner's MIM edge term, read for the drawn Cs/Ci",
              "vdw cap_dw 0 {sw_cap_mim_dw*1e6}",
              "",
              "* phases and N select through kit buffers"]
@@ -121,8 +123,8 @@ def integrator_deck(env, fsig, vpk, nsteps, levels=STEP_LEVELS):
         lines.append(f"v{name} {name}_s 0 {pwl(points)}")
         lines.append(f"xb{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     selects = {"n2": nsteps > 1, "n4": nsteps > 2, "n8": nsteps > 4, "lo": False}
-    for name, high in selects.items():
-        lines.append(f"v{name} {name}_s 0 {vdd if high else 0}")
+    for name, on in selects.items():
+        lines.append(f"v{name} {name}_s 0 {vdd if on else 0}")
         lines.append(f"xb{name} {name}_s 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += ["",
               "* integrator, its bias and the CDAC load, open while integrating",
@@ -315,36 +317,47 @@ def edge_error(result):
 
 
 def run(env, folder):
+    """Figures of the three blocks, and the reason for each part that gave
+    none. A part that fails leaves the others to run, so that one sample
+    still shows every figure that it can."""
     fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
     folder = Path(folder)
-    figures = {}
+    figures, failures, cpu = {}, [], 0.0
 
-    results, trim, cpu_trim = frontend.search(env, fsig, vpk, folder / "trim")
-    best = results[trim]
-    figures["trim_code"] = trim
-    figures["trim_codes_run"] = len(results)
-    figures["edge_peak_ns"] = best["peak"] * 1e9
-    figures["edge_trough_ns"] = best["trough"] * 1e9
-    figures["edge_error_ns"] = edge_error(best) * 1e9
-    figures["cpu_trim_s"] = cpu_trim
+    def trim():
+        results, code, seconds = frontend.search(env, fsig, vpk, folder / "trim")
+        best = results[code]
+        return {"trim_code": code,
+                "trim_codes_run": len(results),
+                "edge_peak_ns": best["peak"] * 1e9,
+                "edge_trough_ns": best["trough"] * 1e9,
+                "edge_error_ns": edge_error(best) * 1e9}, seconds
 
-    more, cpu_integrator = integrator(env, fsig, vpk, nsteps, folder / "integrator")
-    figures.update(more)
-    figures["cpu_integrator_s"] = cpu_integrator
-
-    more, cpu_comparator = comparator(env, folder / "comparator")
-    figures.update(more)
-    figures["cpu_comparator_s"] = cpu_comparator
-    figures["cpu_s"] = cpu_trim + cpu_integrator + cpu_comparator
-    return figures
+    parts = (("trim", trim),
+             ("integrator", lambda: integrator(env, fsig, vpk, nsteps, folder / "integrator")),
+             ("comparator", lambda: comparator(env, folder / "comparator")))
+    for name, part in parts:
+        try:
+            more, seconds = part()
+        except (sim.SimulationError, ValueError, OSError) as error:
+            failures.append(f"{name}: {error}")
+            continue
+        figures.update(more)
+        figures[f"cpu_{name}_s"] = seconds
+        cpu += seconds
+    figures["cpu_s"] = cpu
+    return figures, failures
 
 
 def main():
     env = sim.bench_environment()
     if env["fsig"] is None or env["vpk"] is None or env["nsteps"] is None:
         raise sim.SimulationError("the mismatch bench needs SIGNOFF_FSIG, SIGNOFF_VPK and SIGNOFF_NSTEPS")
-    for name, value in run(env, env["dir"]).items():
+    figures, failures = run(env, env["dir"])
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if failures:
+        raise sim.SimulationError("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -236,3 +236,38 @@ def test_edge_error_takes_the_worse_edge(peak, trough, worse):
 def test_edge_error_without_an_edge_fails():
     with pytest.raises(sim.SimulationError):
         bench.edge_error({"peak": None, "trough": None})
+
+
+# ----------------------------------------------------------------------------
+# a part that fails
+# ----------------------------------------------------------------------------
+ENV = {"fsig": 20e6, "vpk": 0.1, "nsteps": 8.0, "vdd": VDD, "dir": "."}
+
+
+def fail(*args, **kwargs):
+    raise sim.SimulationError("no sampling edge at code 0")
+
+
+def test_failed_trim_leaves_the_other_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.frontend, "search", fail)
+    monkeypatch.setattr(bench, "integrator", lambda *args: ({"integrator_gain_error_pct": 2.9}, 10.0))
+    monkeypatch.setattr(bench, "comparator", lambda *args: ({"comparator_offset_mv": 4.7}, 4.0))
+    figures, failures = bench.run(ENV, tmp_path)
+    assert failures == ["trim: no sampling edge at code 0"]
+    assert "trim_code" not in figures and "edge_error_ns" not in figures
+    assert figures["integrator_gain_error_pct"] == 2.9
+    assert figures["comparator_offset_mv"] == 4.7
+    assert figures["cpu_s"] == 14.0
+
+
+def test_bench_exits_non_zero_on_a_failed_part(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench.sim, "bench_environment", lambda: dict(ENV, dir=tmp_path))
+    monkeypatch.setattr(bench.frontend, "search",
+                        lambda *args: ({3: {"peak": 0.1e-9, "trough": -0.2e-9}}, 3, 50.0))
+    monkeypatch.setattr(bench, "integrator", fail)
+    monkeypatch.setattr(bench, "comparator", lambda *args: ({"comparator_offset_mv": 4.7}, 4.0))
+    with pytest.raises(sim.SimulationError, match="integrator"):
+        bench.main()
+    printed = capsys.readouterr().out
+    assert "edge_error_ns = 0.2\n" in printed
+    assert "comparator_offset_mv = 4.7\n" in printed
