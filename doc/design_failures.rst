@@ -272,6 +272,26 @@ by an inverter. The scratch decks named below drive the line and
    output on a shared net a kit buffer of its own, and fails when an input
    shares a net with another port.
 
+5.8 No sampling edge in some mismatch samples
+   The first 20-sample run of the mismatch bench (``signoff sim
+   signoff/munas.toml mismatch --corner ss_cold --samples 20``, 100 mV at
+   20 MHz, N = 8) stopped the trim search in samples 3, 5, 10 and 16 with
+   no sampling edge at the code run. In those samples the X-side drive
+   (``sxp`` or ``sxn``) fell before the bottom-plate drive (``sbp`` or
+   ``sbn``), by up to 7 ps, so the front-end measure found no bottom-plate
+   fall that ends a sampling pulse. Over the 20 samples the bottom-plate
+   drive led by -7 to 80 ps, read at half ``vdd`` on the trim transients of
+   that run. Without mismatch it leads by 35 to 48 ps at ``ss_cold`` and by
+   about 225 ps at ``tt`` (scratch runs of the front-end deck at code 5).
+   In a scratch copy of the bench's integrator deck without mismatch at
+   ``ss_cold``, opening the X-side switch 0.1 ns before the bottom plate
+   lowered the integrator's gain by 1.75% (+2.95% against the drawn
+   ``Cs/Ci`` in the bench's order, +1.19% with the X side first). The
+   phase generator keeps less margin than the 0.5 ns of the plan, and the
+   design is not changed yet. The bench now runs the integrator and
+   comparator parts of a sample whose trim fails, prints their figures and
+   exits non-zero.
+
 6 CDAC and comparator bench
 ===========================
 
