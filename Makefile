@@ -13,9 +13,9 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic gates test demo unit clean xtrtol-check
+.PHONY: all netlists layout logic gates test demo unit clean xtrtol-check
 
-all: netlists logic gates
+all: netlists layout logic gates
 
 # ----------------------------------------------------------------------------
 # Leaf cells from xschem
@@ -28,6 +28,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@mkdir -p build/xschem "$(HOME)/.xschem"
 	cd xschem && $(XSCHEM) -o ../build/xschem $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn integrator from Magic
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/munas_integrator.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep -q "^$* drawn" build/layout/$*.log || { echo "magic stopped early, see build/layout/$*.log"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Control logic for the channel benches (d_cosim on Icarus)

@@ -334,16 +334,6 @@ C {devices/lab_pin.sym} 350 -590 0 1 {name=l87 lab=vcn}
 C {devices/lab_pin.sym} 350 -530 0 1 {name=l88 lab=vss}
 T {0.5 pF on vcn adds 0.7 deg of
 phase margin} 310 -522 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1260 -580 0 0 {name=CW1 m=1 value=15f}
-C {devices/lab_pin.sym} 1260 -610 0 1 {name=l89 lab=fold1}
-C {devices/lab_pin.sym} 1260 -550 0 1 {name=l90 lab=vss}
-T {Estimated wire load of 100 um
-along MP1} 1220 -542 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2060 -580 0 0 {name=CW2 m=1 value=15f}
-C {devices/lab_pin.sym} 2060 -610 0 1 {name=l91 lab=fold2}
-C {devices/lab_pin.sym} 2060 -550 0 1 {name=l92 lab=vss}
-T {Estimated wire load of 100 um
-along MP2} 2020 -542 0 0 0.15 0.15 {}
 T {Every current is mirrored from the 20 uA that the bias block sinks from iota.} -200 -120 0 0 0.2 0.2 {}
 T {iota sits near 0.36 V at ss_cold, and the sink in the bias block must work there.} -200 -95 0 0 0.2 0.2 {}
 T {The load compensates the loop. In reset or hold, with only Ci on inn and 0.2 pF on out,} -200 -70 0 0 0.2 0.2 {}
