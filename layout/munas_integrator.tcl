@@ -247,8 +247,8 @@ proc slot_width {model w l cols gates} {
 proc device {model w l cols gates} {
     global riser_pitch
     lassign [slot_width $model $w $l $cols $gates] ring left right
-    set x [claim [expr {$ring + ($left + $right) * $riser_pitch + 2.4}]]
-    mos $model $w $l $cols $gates [expr {$x + 1.0 + $left * $riser_pitch}] 0.0
+    set x [claim [expr {$ring + ($left + $right) * $riser_pitch - 0.285}]]
+    mos $model $w $l $cols $gates [expr {$x + 0.2 + $left * $riser_pitch}] 0.0
 }
 
 # cells stacked in one slot, each {model w l cols gates}
@@ -261,8 +261,8 @@ proc stack {cells} {
         incr left $l
         incr right $n
     }
-    set x [claim [expr {$ring + ($left + $right) * $riser_pitch + 2.4}]]
-    set x [expr {$x + 1.0 + $left * $riser_pitch}]
+    set x [claim [expr {$ring + ($left + $right) * $riser_pitch - 0.285}]]
+    set x [expr {$x + 0.2 + $left * $riser_pitch}]
     set y 0.0
     set left_used 0; set right_used 0
     foreach one $cells {
@@ -282,16 +282,16 @@ proc gate_pair {a b n_gate p_gate n_width p_width} {
 # kit inverter with a tap cell on its left
 proc inverter {in out} {
     global riser_pitch
-    set x [claim 6.4]
+    set x [claim 5.44]
     set y 0.6
-    set tap [expr {$x + 1.2}]
+    set tap [expr {$x + 1.1}]
     set cell [expr {$tap + 0.46}]
     place sky130_fd_sc_hd__tapvpwrvgnd_1 $tap $y
     place sky130_fd_sc_hd__inv_1 $cell $y
 
     set y_pin [expr {$y + 1.195}]
     set x_in  [expr {$tap - 0.7}]
-    set x_out [expr {$cell + 1.38 + 0.8}]
+    set x_out [expr {$cell + 1.38 + 0.5}]
     set x_vss [expr {$x_out + $riser_pitch}]
     set x_vdd [expr {$x_vss + $riser_pitch}]
 
@@ -493,6 +493,14 @@ for {set k 0} {$k < $chp_units} {incr k} {
 }
 set x [expr {$x + [cap_array $rows $x 0.0] + 2.0}]
 
+# load capacitor and the cascode bias decoupling of the OTA
+set rows [list [list [list cl vss $unit_side] [list cl vss $unit_side] [list vcn vss $unit_side]]]
+set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
+
+# OTA bias resistors
+set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rp_length $rp_segments pcx vdd $x 0.0]}]
+set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rn_length $rn_segments vss ncx $x 0.0]}]
+
 # sampling and integrating capacitors in one array inside a ring of dummies
 set u $unit_side
 set f $ci_frac
@@ -504,14 +512,6 @@ set rows [list \
     [list $d [list g8 h8 $u] [list g8 h8 $f] [list g4 h4 $u] [list g4 h4 $u] [list g8 h8 $f] [list g8 h8 $u] $d] \
     [list $d $d $d $d $d $d $d $d]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
-
-# load capacitor and the cascode bias decoupling of the OTA
-set rows [list [list [list cl vss $unit_side] [list cl vss $unit_side] [list vcn vss $unit_side]]]
-set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
-
-# OTA bias resistors
-set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rp_length $rp_segments pcx vdd $x 0.0]}]
-set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rn_length $rn_segments vss ncx $x 0.0]}]
 
 # free column for the links between the two channels
 set link_nets [lsort -unique [lmap item $drops {lindex $item 0}]]
@@ -527,47 +527,71 @@ set nmos sky130_fd_pr__nfet_01v8_lvt
 set pmos sky130_fd_pr__pfet_01v8
 set nmos_sv sky130_fd_pr__nfet_01v8
 
-# samplers at X
-inverter sxp sxp_n
-gate_pair ap x sxp sxp_n 6 12
+# X side of both sampling capacitors
 inverter sxn sxn_n
 gate_pair an x sxn sxn_n 6 12
-
-# bottom plates and dumps to vref
-inverter sbp sbp_n
-gate_pair bp vref sbp sbp_n 6 12
-inverter sbn sbn_n
-gate_pair bn vref sbn sbn_n 6 12
 inverter srn srn_n
 gate_pair an vref srn srn_n 4 8
-inverter phi2d phi2d_n
-gate_pair ap vref phi2d phi2d_n 1 2
+inverter sbp sbp_n
+gate_pair bp vref sbp sbp_n 6 12
 
-# transfer, load and reset
-inverter phi2 phi2_n
-gate_pair ap vg phi2 phi2_n 4 8
-gate_pair bn vg phi2 phi2_n 4 8
-gate_pair vout cl phi2_n phi2 2 4
-inverter rst rst_n
-gate_pair vg vout rst rst_n 2 4
-
-# Ci selection, each unit switched on both plates and parked on vref
-foreach n {2 4 8} {
+# Ci units parked on vref
+foreach n {8 4 2} {
     inverter n$n n${n}_n
-    gate_pair g$n vg n$n n${n}_n 2 4
     gate_pair g$n vref n${n}_n n$n 2 4
-    gate_pair h$n vout n$n n${n}_n 4 8
     gate_pair h$n vref n${n}_n n$n 1 2
 }
 
+# the virtual ground and output side, packed beside the OTA
+inverter sxp sxp_n
+gate_pair ap x sxp sxp_n 6 12
+inverter phi2d phi2d_n
+gate_pair ap vref phi2d phi2d_n 1 2
+foreach n {8 4 2} {
+    gate_pair h$n vout n$n n${n}_n 4 8
+}
+gate_pair vout cl phi2_n phi2 2 4
+inverter rst rst_n
+gate_pair vg vout rst rst_n 2 4
+foreach n {8 4 2} {
+    gate_pair g$n vg n$n n${n}_n 2 4
+}
+inverter phi2 phi2_n
+gate_pair ap vg phi2 phi2_n 4 8
+gate_pair bn vg phi2 phi2_n 4 8
+inverter sbn sbn_n
+gate_pair bn vref sbn sbn_n 6 12
+
 #-----------------------------------------------------------------------------
-# OTA
+# OTA, output side first
 #-----------------------------------------------------------------------------
-# PMOS mirrors from iota
-device $pmos 10 2 {vdd iota vdd iota vdd iota vdd} {iota iota iota iota iota iota}
-device $pmos 10 2 {vdd vbn vdd vbn} {iota iota iota}
-device $pmos 15 2 {vdd vcn} {iota}
-device $pmos 8 0.5 {vcp pcx} {vcp}
+# input pair, AA BB BB AA between dummies
+device $nmos 4 0.5 {tail tail ic1 tail ic2 tail ic2 tail ic1 tail tail} \
+    {- vref vref vg vg vg vg vref vref -}
+
+# cascodes in ABBA order, dummies at both ends
+device $pmos 11 0.5 {mir mir fold1 mir fold1 mir} {- vcp vcp vcp vcp}
+device $pmos 11 0.5 {vout fold2 vout fold2 vout} {vcp vcp vcp vcp}
+device $pmos 11 0.5 {vout fold2 vout fold2 vout} {vcp vcp vcp vcp}
+device $pmos 11 0.5 {mir fold1 mir fold1 mir mir} {vcp vcp vcp vcp -}
+device $nmos_sv 15 1 {mir mir sink1 mir} {- vcn vcn}
+device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
+device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
+device $nmos_sv 15 1 {mir sink1 mir mir} {vcn vcn -}
+
+# folding cascodes and the output sinks
+device $nmos 6 0.3 {fold1 fold1 ic1 fold1} {- pcx pcx}
+device $nmos 6 0.3 {fold2 ic2 fold2} {pcx pcx}
+device $nmos 6 0.3 {fold2 ic2 fold2} {pcx pcx}
+device $nmos 6 0.3 {fold1 ic1 fold1 fold1} {pcx pcx -}
+device $nmos_sv 6 0.75 {vss vss sink1 vss sink2 vss sink2 vss sink1 vss vss} \
+    {- mir mir mir mir mir mir mir mir -}
+
+# tail and its mirrors
+device $nmos_sv 4 1 [concat vss [lrepeat 12 vss tail] vss vss] [concat - [lrepeat 24 vbn] -]
+device $nmos_sv 4 1 {vss vbn vss} {vbn vbn}
+device $nmos_sv 4 1 {vcp vss} {vbn}
+device $nmos_sv 4 1 {vcn ncx} {vcn}
 
 # folding sources, two rows of interdigitated fingers between dummies
 proc folding_row {first second} {
@@ -583,33 +607,11 @@ proc folding_row {first second} {
 }
 stack [list [folding_row fold1 fold2] [folding_row fold2 fold1]]
 
-# cascodes in ABBA order, dummies at both ends
-device $pmos 11 0.5 {mir mir fold1 mir fold1 mir} {- vcp vcp vcp vcp}
-device $pmos 11 0.5 {vout fold2 vout fold2 vout} {vcp vcp vcp vcp}
-device $pmos 11 0.5 {vout fold2 vout fold2 vout} {vcp vcp vcp vcp}
-device $pmos 11 0.5 {mir fold1 mir fold1 mir mir} {vcp vcp vcp vcp -}
-device $nmos 6 0.3 {fold1 fold1 ic1 fold1} {- pcx pcx}
-device $nmos 6 0.3 {fold2 ic2 fold2} {pcx pcx}
-device $nmos 6 0.3 {fold2 ic2 fold2} {pcx pcx}
-device $nmos 6 0.3 {fold1 ic1 fold1 fold1} {pcx pcx -}
-
-# input pair, AA BB BB AA between dummies
-device $nmos 4 0.5 {tail tail ic1 tail ic2 tail ic2 tail ic1 tail tail} \
-    {- vref vref vg vg vg vg vref vref -}
-
-# tail and its mirrors
-device $nmos_sv 4 1 [concat vss [lrepeat 12 vss tail] vss vss] [concat - [lrepeat 24 vbn] -]
-device $nmos_sv 4 1 {vss vbn vss} {vbn vbn}
-device $nmos_sv 4 1 {vcp vss} {vbn}
-
-# output sinks and their cascodes in ABBA order
-device $nmos_sv 15 1 {mir mir sink1 mir} {- vcn vcn}
-device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
-device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
-device $nmos_sv 15 1 {mir sink1 mir mir} {vcn vcn -}
-device $nmos_sv 6 0.75 {vss vss sink1 vss sink2 vss sink2 vss sink1 vss vss} \
-    {- mir mir mir mir mir mir mir mir -}
-device $nmos_sv 4 1 {vcn ncx} {vcn}
+# PMOS mirrors from iota
+device $pmos 10 2 {vdd iota vdd iota vdd iota vdd} {iota iota iota iota iota iota}
+device $pmos 10 2 {vdd vbn vdd vbn} {iota iota iota}
+device $pmos 15 2 {vdd vcn} {iota}
+device $pmos 8 0.5 {vcp pcx} {vcp}
 
 #=============================================================================
 # channels
@@ -623,9 +625,10 @@ proc tracks {order points y0} {
     set previous 0.0
     foreach net $nets {
         set half [expr {$net in {vdd vss} ? 0.6 : 0.15}]
-        set y [expr {$y + $previous + $half + ($track_pitch - 0.3)}]
+        set space [expr {$net in {x vg vout} || $previous > 0.5 ? 1.0 : $track_pitch - 0.3}]
+        set y [expr {$y + $previous + $half + $space}]
         dict set found $net [list $y $half]
-        set previous $half
+        set previous [expr {$net in {x vg vout} ? 0.75 : $half}]
     }
     return [list $found [expr {$y + $previous + 0.5}]]
 }
@@ -641,9 +644,9 @@ set lower_nets [lsort -unique [concat [lmap item $risers {lindex $item 0}]]]
 set linked [lmap net $link_nets_used {expr {$net in $lower_nets ? $net : [continue]}}]
 
 # lower channel
-set order {vss sxp sxp_n sxn sxn_n sbp sbp_n sbn sbn_n srn srn_n phi2d phi2d_n phi2 phi2_n
-           rst rst_n n2 n2_n n4 n4_n n8 n8_n vdd vref x ap bp an bn cl vout h2 h4 h8 g2 g4 g8
-           vg iota vbn vcn vcp pcx ncx mir sink1 sink2 tail ic1 ic2 fold1 fold2}
+set order {vss vg vout ap bn an bp x vref cl g2 g4 g8 h2 h4 h8 tail ic1 ic2 fold1 fold2 mir
+           sink1 sink2 vcp vcn vbn pcx ncx iota sxp sxp_n sxn sxn_n sbp sbp_n sbn sbn_n
+           srn srn_n phi2d phi2d_n phi2 phi2_n rst rst_n n2 n2_n n4 n4_n n8 n8_n vdd}
 lassign [tracks $order $lower_nets [expr {$row_top + 1.5}]] lower upper_start
 set x_link [dict create]
 set i 0
@@ -662,7 +665,7 @@ foreach item $risers {
 dict for {net x} $x_link { dict lappend lower_points $net $x }
 
 # upper channel
-set order {vss vdd vref x vin ap bp an bn vg vout g2 h2 g4 h4 g8 h8 cl vcn pcx ncx}
+set order {vdd pcx ncx vcn cl vss vref vin g2 h2 g4 h4 g8 h8 x an bp bn ap vout vg}
 lassign [tracks $order $link_nets_used [expr {$upper_start + 1.5}]] upper passives_y
 set passives_y [expr {$passives_y + 1.0}]
 place $passives 0.0 $passives_y
