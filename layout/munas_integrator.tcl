@@ -111,13 +111,15 @@ proc drop {net x y layer} {
 #=============================================================================
 # The row is filled from left to right; the link column is kept free.
 set row_x      0.0
-set link_left  0.0
-set link_right 0.0
+set keep_out   {}
 set row_top    0.0
 
 proc claim {width} {
-    global row_x link_left link_right
-    if {$row_x + $width > $link_left && $row_x < $link_right} { set row_x $link_right }
+    global row_x keep_out
+    foreach range $keep_out {
+        lassign $range left right
+        if {$row_x + $width > $left && $row_x < $right} { set row_x $right }
+    }
     set start $row_x
     set row_x [expr {$row_x + $width}]
     return $start
@@ -513,10 +515,19 @@ set rows [list \
     [list $d $d $d $d $d $d $d $d]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
 
+# The nets at the sampling and integrating capacitors and at X come straight
+# down to the lower channel, so the device row keeps their columns free.
+set direct {vg vout ap bn an bp x vref}
+foreach item $drops {
+    lassign $item net x_drop
+    if {$net in $direct} { lappend keep_out [list [expr {$x_drop - 0.7}] [expr {$x_drop + 0.7}]] }
+}
+
 # free column for the links between the two channels
-set link_nets [lsort -unique [lmap item $drops {lindex $item 0}]]
+set link_nets [lsort -unique [lmap item $drops {expr {[lindex $item 0] in $direct ? [continue] : [lindex $item 0]}}]]
 set link_left $x
-set link_right [expr {$x + [llength $link_nets] * $riser_pitch + 2.0}]
+lappend keep_out [list $link_left [expr {$x + [llength $link_nets] * $riser_pitch + 2.0}]]
+set keep_out [lsort -real -index 0 $keep_out]
 
 #=============================================================================
 # device row
@@ -639,8 +650,10 @@ proc draw_track {net y half xs} {
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
+set direct_drops [lmap item $drops {expr {[lindex $item 0] in $direct ? $item : [continue]}}]
+set drops [lmap item $drops {expr {[lindex $item 0] in $direct ? [continue] : $item}}]
 set link_nets_used [lsort -unique [lmap item $drops {lindex $item 0}]]
-set lower_nets [lsort -unique [concat [lmap item $risers {lindex $item 0}]]]
+set lower_nets [lsort -unique [concat [lmap item $risers {lindex $item 0}] [lmap item $direct_drops {lindex $item 0}]]]
 set linked [lmap net $link_nets_used {expr {$net in $lower_nets ? $net : [continue]}}]
 
 # lower channel
@@ -663,6 +676,7 @@ foreach item $risers {
     dict lappend lower_points $net $x
 }
 dict for {net x} $x_link { dict lappend lower_points $net $x }
+foreach item $direct_drops { dict lappend lower_points [lindex $item 0] [lindex $item 1] }
 
 # upper channel
 set order {vdd pcx ncx vcn cl vss vref vin g2 h2 g4 h4 g8 h8 x an bp bn ap vout vg}
@@ -677,6 +691,14 @@ foreach item $drops {
     if {$layer eq "metal4"} { via3 $x $y_track }
     via2 $x $y_track
     dict lappend upper_points $net $x
+}
+
+foreach item $direct_drops {
+    lassign $item net x y layer
+    lassign [dict get $lower $net] y_track
+    rect $layer [expr {$x - 0.2}] $y_track [expr {$x + 0.2}] [expr {$y + $passives_y}]
+    if {$layer eq "metal4"} { via3 $x $y_track }
+    via2 $x $y_track
 }
 
 # links
