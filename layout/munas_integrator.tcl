@@ -509,8 +509,8 @@ set f $ci_frac
 set d dummy
 set rows [list \
     [list $d $d $d $d $d $d $d $d] \
-    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] $d] \
     [list $d [list g4 h4 $f] [list g2 h2 $u] [list ap bp $u] [list an bn $u] [list vg vout $u] [list g4 h4 $f] $d] \
+    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] $d] \
     [list $d [list g8 h8 $u] [list g8 h8 $f] [list g4 h4 $u] [list g4 h4 $u] [list g8 h8 $f] [list g8 h8 $u] $d] \
     [list $d $d $d $d $d $d $d $d]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
@@ -553,32 +553,30 @@ foreach n {8 4 2} {
     gate_pair h$n vref n${n}_n n$n 1 2
 }
 
-# the virtual ground and output side, packed beside the OTA
+# sampling switches of the peak capacitor and the trough bottom plate
 inverter sxp sxp_n
 gate_pair ap x sxp sxp_n 6 12
 inverter phi2d phi2d_n
 gate_pair ap vref phi2d phi2d_n 1 2
-foreach n {8 4 2} {
-    gate_pair h$n vout n$n n${n}_n 4 8
-}
-gate_pair vout cl phi2_n phi2 2 4
-inverter rst rst_n
-gate_pair vg vout rst rst_n 2 4
+inverter sbn sbn_n
+gate_pair bn vref sbn sbn_n 6 12
+
+#-----------------------------------------------------------------------------
+# virtual ground, OTA output stage and output switches packed together
+#-----------------------------------------------------------------------------
 foreach n {8 4 2} {
     gate_pair g$n vg n$n n${n}_n 2 4
 }
 inverter phi2 phi2_n
 gate_pair ap vg phi2 phi2_n 4 8
 gate_pair bn vg phi2 phi2_n 4 8
-inverter sbn sbn_n
-gate_pair bn vref sbn sbn_n 6 12
 
-#-----------------------------------------------------------------------------
-# OTA, output side first
-#-----------------------------------------------------------------------------
 # input pair, AA BB BB AA between dummies
 device $nmos 4 0.5 {tail tail ic1 tail ic2 tail ic2 tail ic1 tail tail} \
     {- vref vref vg vg vg vg vref vref -}
+
+inverter rst rst_n
+gate_pair vg vout rst rst_n 2 4
 
 # cascodes in ABBA order, dummies at both ends
 device $pmos 11 0.5 {mir mir fold1 mir fold1 mir} {- vcp vcp vcp vcp}
@@ -590,6 +588,14 @@ device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
 device $nmos_sv 15 1 {vout sink2 vout} {vcn vcn}
 device $nmos_sv 15 1 {mir sink1 mir mir} {vcn vcn -}
 
+foreach n {8 4 2} {
+    gate_pair h$n vout n$n n${n}_n 4 8
+}
+gate_pair vout cl phi2_n phi2 2 4
+
+#-----------------------------------------------------------------------------
+# rest of the OTA
+#-----------------------------------------------------------------------------
 # folding cascodes and the output sinks
 device $nmos 6 0.3 {fold1 fold1 ic1 fold1} {- pcx pcx}
 device $nmos 6 0.3 {fold2 ic2 fold2} {pcx pcx}
@@ -604,19 +610,16 @@ device $nmos_sv 4 1 {vss vbn vss} {vbn vbn}
 device $nmos_sv 4 1 {vcp vss} {vbn}
 device $nmos_sv 4 1 {vcn ncx} {vcn}
 
-# folding sources, two rows of interdigitated fingers between dummies
-proc folding_row {first second} {
-    set cols {vdd vdd}
-    set gates {-}
-    for {set k 0} {$k < 18} {incr k} {
-        lappend cols [expr {$k % 2 == 0 ? $first : $second}] vdd
-        lappend gates iota iota
-    }
-    lappend cols vdd
-    lappend gates -
-    return [list sky130_fd_pr__pfet_01v8 10 2 $cols $gates]
+# folding sources, fingers in ABBA order between dummies
+set cols {vdd vdd}
+set gates {-}
+for {set k 0} {$k < 36} {incr k} {
+    lappend cols [expr {$k % 4 == 0 || $k % 4 == 3 ? "fold1" : "fold2"}] vdd
+    lappend gates iota iota
 }
-stack [list [folding_row fold1 fold2] [folding_row fold2 fold1]]
+lappend cols vdd
+lappend gates -
+device $pmos 10 2 $cols $gates
 
 # PMOS mirrors from iota
 device $pmos 10 2 {vdd iota vdd iota vdd iota vdd} {iota iota iota iota iota iota}
