@@ -632,25 +632,20 @@ device $pmos 8 0.5 {vcp pcx} {vcp}
 #=============================================================================
 # Tracks in metal2, nearest net first; a supply track is wider.
 proc tracks {order points y0} {
-    global track_pitch
+    global track_pitch direct
+    set quiet [lmap net $points {expr {$net in $direct || $net in {vdd vss} ? [continue] : $net}}]
     set nets [first_seen [concat [lmap net $order {expr {$net in $points ? $net : [continue]}}] [lsort $points]]]
     set y $y0
     set found [dict create]
     set previous 0.0
     foreach net $nets {
-        set half [expr {$net in {vdd vss} ? 0.6 : 0.15}]
-        set space [expr {$net in {x vg vout} || $previous > 0.5 ? 1.0 : $track_pitch - 0.3}]
+        set half [expr {$net in {vdd vss} ? 0.6 : 0.1}]
+        set space [expr {$net in $quiet && $previous < 0.5 ? $track_pitch - 0.2 : 1.2}]
         set y [expr {$y + $previous + $half + $space}]
         dict set found $net [list $y $half]
-        set previous [expr {$net in {x vg vout} ? 0.75 : $half}]
+        set previous [expr {$net in $quiet ? $half : $half + 0.6}]
     }
     return [list $found [expr {$y + $previous + 0.5}]]
-}
-
-proc draw_track {net y half xs} {
-    set x1 [expr {min(0.0, [tcl::mathfunc::min {*}$xs]) - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 set direct_drops [lmap item $drops {expr {[lindex $item 0] in $direct ? $item : [continue]}}]
@@ -674,7 +669,7 @@ set lower_points [dict create]
 foreach item $risers {
     lassign $item net x y
     lassign [dict get $lower $net] y_track
-    rect metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $y_track
+    rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y_track
     via2 $x $y_track
     dict lappend lower_points $net $x
 }
