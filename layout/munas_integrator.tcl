@@ -159,7 +159,7 @@ proc ring_of {model cell} {
 # risers sit beside the guard ring, gates on the left, straps and the body
 # tap on the right; used counts the places taken by a cell below. Returns
 # {top left_places right_places}.
-proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0}} {
+proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}} {
     global riser_pitch
     set nf [llength $gates]
     set gate_nets [first_seen [lsearch -all -inline -not -exact $gates -]]
@@ -204,11 +204,20 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0}} {
     set count [llength $nets]
     set height [expr {$dy2 - $dy1}]
     set i 0
+    set strap_x {}
     foreach net $nets {
         set y [expr {$dy1 + ($i + 0.5) * $height / $count}]
         set x_riser [expr {$tap_x + ($right_used + $i + 1) * $riser_pitch}]
-        rect metal2 [expr {[lindex $column 0] - 0.13}] [expr {$y - 0.13}] $x_riser [expr {$y + 0.13}]
-        foreach k [lsearch -all -exact $cols $net] { via1 [lindex $column $k] $y y }
+        if {$strap_to ne ""} { lassign [lindex $strap_to $i] x_riser y }
+        lappend strap_x [list $x_riser $y]
+        set own [lsearch -all -exact $cols $net]
+        rect metal2 [expr {min($x_riser, [lindex $column [lindex $own 0]] - 0.13)}] [expr {$y - 0.13}] \
+                    [expr {max($x_riser, [lindex $column [lindex $own end]] + 0.13)}] [expr {$y + 0.13}]
+        foreach k [lsearch -all -exact $cols $net] {
+            set x [lindex $column $k]
+            via1 $x $y y
+            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {min(max($y, $dy1 + 0.2), $dy2 - 0.2)}]
+        }
         riser $net $x_riser $y
         incr i
     }
@@ -233,7 +242,7 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0}} {
         rect metal1 [expr {min($x - 0.115, $centre)}] [expr {$dy2 - 0.3}] \
                     [expr {max($x + 0.115, $centre)}] [expr {$dy2 + $contact + 0.115}]
     }
-    return [list $ry2 [llength $gate_nets] $count]
+    return [list $ry2 [llength $gate_nets] $count $strap_x]
 }
 
 # width of a slot: guard ring, risers on both sides and clearance for wells
@@ -275,10 +284,18 @@ proc stack {cells} {
     }
 }
 
-# transmission gate: NMOS and PMOS side by side
+# transmission gate: NMOS and PMOS side by side, the PMOS straps taken back
+# in line to the NMOS risers
 proc gate_pair {a b n_gate p_gate n_width p_width} {
-    device sky130_fd_pr__nfet_01v8_lvt $n_width 0.15 [list $a $b] [list $n_gate]
-    device sky130_fd_pr__pfet_01v8_lvt $p_width 0.35 [list $a $b] [list $p_gate]
+    global riser_pitch
+    set nmos sky130_fd_pr__nfet_01v8_lvt
+    set pmos sky130_fd_pr__pfet_01v8_lvt
+    lassign [slot_width $nmos $n_width 0.15 [list $a $b] [list $n_gate]] ring_n left right
+    lassign [slot_width $pmos $p_width 0.35 [list $a $b] [list $p_gate]] ring_p
+    set n_slot [expr {$ring_n + ($left + $right) * $riser_pitch - 0.285}]
+    set x [claim [expr {$n_slot + $ring_p + 3 * $riser_pitch - 0.285}]]
+    set shared [lindex [mos $nmos $n_width 0.15 [list $a $b] [list $n_gate] [expr {$x + 0.2 + $left * $riser_pitch}] 0.0] 3]
+    mos $pmos $p_width 0.35 [list $a $b] [list $p_gate] [expr {$x + $n_slot + 0.2 + $riser_pitch}] 0.0 0 0 $shared
 }
 
 # kit inverter with a tap cell on its left
