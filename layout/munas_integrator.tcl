@@ -1,10 +1,6 @@
 #=============================================================================
 # munas_integrator.tcl  Integrator and OTA layout, Magic batch script
 #=============================================================================
-# Devices come from the kit's Magic generators and the inverters from the
-# kit's own cells. Every wire is drawn here: devices in one row below a
-# channel of metal2 tracks, MIM arrays and long resistors above a second
-# channel, and the two channels joined by metal3 links in one free column.
 
 #-----------------------------------------------------------------------------
 # sizes under study
@@ -109,7 +105,8 @@ proc drop {net x y layer} {
 #=============================================================================
 # device row
 #=============================================================================
-# The row is filled from left to right; the link column is kept free.
+# Devices stand in one row below a channel of metal2 tracks; the row is
+# filled from left to right around the columns that are kept free.
 set row_x      0.0
 set keep_out   {}
 set row_top    0.0
@@ -153,13 +150,11 @@ proc ring_of {model cell} {
 }
 
 # One MOS generator cell with its lower left guard ring corner at (x0, y0).
-# cols holds the net of every diffusion column, gates the net of every
-# finger, "-" for a dummy tied to its outer column. Straps run in metal2
-# across the diffusion and gate bars in metal2 over the poly contacts. The
-# risers sit beside the guard ring, gates on the left, straps and the body
-# tap on the right; used counts the places taken by a cell below. Returns
-# {top left_places right_places}.
-proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}} {
+# cols holds the net of every diffusion column and gates the net of every
+# finger, "-" for a dummy tied to its outer column. Risers of the gates sit
+# left of the guard ring, those of the straps and the body tap right of it,
+# unless strap_to gives each strap the place of a riser already drawn.
+proc mos {model w l cols gates x0 y0 {strap_to {}}} {
     global riser_pitch
     set nf [llength $gates]
     set gate_nets [first_seen [lsearch -all -inline -not -exact $gates -]]
@@ -191,7 +186,8 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}}
     global row_top
     set row_top [expr {max($row_top, $ry2)}]
 
-    # body tap at the lower right corner of the guard ring
+    # The body tap goes below the ring, because a strap of a 1 um wide
+    # device runs just above the ring's lower edge.
     set tap_x [expr {$rx2 - 0.085}]
     set tap_y [expr {$ry1 + 0.085}]
     mcon $tap_x $tap_y
@@ -207,7 +203,7 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}}
     set strap_x {}
     foreach net $nets {
         set y [expr {$dy1 + ($i + 0.5) * $height / $count}]
-        set x_riser [expr {$tap_x + ($right_used + $i + 1) * $riser_pitch}]
+        set x_riser [expr {$tap_x + ($i + 1) * $riser_pitch}]
         if {$strap_to ne ""} { lassign [lindex $strap_to $i] x_riser y }
         lappend strap_x [list $x_riser $y]
         set own [lsearch -all -exact $cols $net]
@@ -227,7 +223,7 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}}
     set i 0
     foreach net $gate_nets {
         set y [expr {$i == 0 ? $dy2 + $contact : $dy1 - $contact}]
-        set x_riser [expr {$rx1 - 0.6 - ($left_used + $i) * $riser_pitch}]
+        set x_riser [expr {$rx1 - 0.6 - $i * $riser_pitch}]
         set fingers [lsearch -all -exact $gates $net]
         rect metal2 $x_riser [expr {$y - 0.13}] [expr {[lindex $finger [lindex $fingers end]] + 0.16}] [expr {$y + 0.13}]
         foreach k $fingers { via1 [lindex $finger $k] $y x }
@@ -242,12 +238,11 @@ proc mos {model w l cols gates x0 y0 {left_used 0} {right_used 0} {strap_to {}}}
         rect metal1 [expr {min($x - 0.115, $centre)}] [expr {$dy2 - 0.3}] \
                     [expr {max($x + 0.115, $centre)}] [expr {$dy2 + $contact + 0.115}]
     }
-    return [list $ry2 [llength $gate_nets] $count $strap_x]
+    return $strap_x
 }
 
-# width of a slot: guard ring, risers on both sides and clearance for wells
+# guard ring width and riser places left and right of it
 proc slot_width {model w l cols gates} {
-    global riser_pitch
     lassign [ring_of $model [mos_cell $model $w $l $gates]] x1 y1 x2 y2
     set left  [llength [first_seen [lsearch -all -inline -not -exact $gates -]]]
     set right [expr {[llength [first_seen $cols]] + 1}]
@@ -262,28 +257,6 @@ proc device {model w l cols gates} {
     mos $model $w $l $cols $gates [expr {$x + 0.2 + $left * $riser_pitch}] 0.0
 }
 
-# cells stacked in one slot, each {model w l cols gates}
-proc stack {cells} {
-    global riser_pitch
-    set ring 0; set left 0; set right 0
-    foreach one $cells {
-        lassign [slot_width {*}$one] r l n
-        set ring [expr {max($ring, $r)}]
-        incr left $l
-        incr right $n
-    }
-    set x [claim [expr {$ring + ($left + $right) * $riser_pitch - 0.285}]]
-    set x [expr {$x + 0.2 + $left * $riser_pitch}]
-    set y 0.0
-    set left_used 0; set right_used 0
-    foreach one $cells {
-        lassign [mos {*}$one $x $y $left_used $right_used] top l n
-        set y [expr {$top + 2.2}]
-        incr left_used $l
-        incr right_used $n
-    }
-}
-
 # transmission gate: NMOS and PMOS side by side, the PMOS straps taken back
 # in line to the NMOS risers
 proc gate_pair {a b n_gate p_gate n_width p_width} {
@@ -294,8 +267,8 @@ proc gate_pair {a b n_gate p_gate n_width p_width} {
     lassign [slot_width $pmos $p_width 0.35 [list $a $b] [list $p_gate]] ring_p
     set n_slot [expr {$ring_n + ($left + $right) * $riser_pitch - 0.285}]
     set x [claim [expr {$n_slot + $ring_p + 3 * $riser_pitch - 0.285}]]
-    set shared [lindex [mos $nmos $n_width 0.15 [list $a $b] [list $n_gate] [expr {$x + 0.2 + $left * $riser_pitch}] 0.0] 3]
-    mos $pmos $p_width 0.35 [list $a $b] [list $p_gate] [expr {$x + $n_slot + 0.2 + $riser_pitch}] 0.0 0 0 $shared
+    set shared [mos $nmos $n_width 0.15 [list $a $b] [list $n_gate] [expr {$x + 0.2 + $left * $riser_pitch}] 0.0]
+    mos $pmos $p_width 0.35 [list $a $b] [list $p_gate] [expr {$x + $n_slot + 0.2 + $riser_pitch}] 0.0 $shared
 }
 
 # kit inverter with a tap cell on its left
@@ -364,8 +337,8 @@ proc resistor {device w length segments a b x0 y0} {
     # ends out to the left, down to the channel
     set end [expr {$segments % 2 == 1 ? $upper : $lower}]
     foreach net [list $a $b] x [list [lindex $segment 0] [lindex $segment end]] \
-            y [list [expr {$lower - 0.5}] [expr {$end + 0.5}]] place {0 1} {
-        set x_drop [expr {$rx1 - 0.6 - $place * $riser_pitch}]
+            y [list [expr {$lower - 0.5}] [expr {$end + 0.5}]] index {0 1} {
+        set x_drop [expr {$rx1 - 0.6 - $index * $riser_pitch}]
         via1 $x $y x
         rect metal2 $x_drop [expr {$y - 0.13}] $x [expr {$y + 0.13}]
         via2 $x_drop $y
@@ -426,6 +399,8 @@ proc cap_array {rows x0 y0} {
         set on4 [dict get $lines $g metal4]
         set count [expr {[llength $on3] + [llength $on4]}]
         set width [expr {$count > 0 ? $count * $riser_pitch + 1.0 : 1.6}]
+        # A metal3 line keeps 1.34 um from the MIM top plate of the next
+        # column (capm.11), which sits only 0.2 um inside its bottom plate.
         if {[llength $on3] > 0} {
             set width [expr {max($width, 0.7 + [llength $on3] * $riser_pitch + 0.6)}]
         }
@@ -647,7 +622,10 @@ device $pmos 8 0.5 {vcp pcx} {vcp}
 #=============================================================================
 # channels
 #=============================================================================
-# Tracks in metal2, nearest net first; a supply track is wider.
+# The lower channel takes the risers of the device row, the upper one the
+# lines of the passives; metal3 links in the free column join the two. The
+# capacitor and X nets skip the upper channel. Tracks are metal2, nearest
+# net first; supplies are wider and the capacitor nets have more room.
 proc tracks {order points y0} {
     global track_pitch direct
     set quiet [lmap net $points {expr {$net in $direct || $net in {vdd vss} ? [continue] : $net}}]
