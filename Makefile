@@ -13,7 +13,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout logic gates test demo unit clean xtrtol-check
+.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check
 
 all: netlists layout logic gates
 
@@ -41,6 +41,10 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@grep -q "^$* drawn" build/layout/$*.log || { echo "magic stopped early, see build/layout/$*.log"; rm -f $@; exit 1; }
+
+# plot of the drawn integrator for the documents (KLayout's Python)
+layout-plot: build/layout/munas_integrator.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/munas_integrator_layout.png --width 1400 --height 520
 
 # ----------------------------------------------------------------------------
 # Control logic for the channel benches (d_cosim on Icarus)

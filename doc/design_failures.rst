@@ -347,3 +347,77 @@ by an inverter. The scratch decks named below drive the line and
    corners (see 4.7), the fraction is now 15.31 um, which puts
    ``code_typical`` near half its limit. Every run here is ``signoff sim
    signoff/munas.toml channel --corner tt`` at 300 mV and 17.5 MHz.
+
+8 Drawn integrator
+==================
+
+The figures of this section come from the extracted layout of
+``munas_integrator`` (capacitance only) unless a note says otherwise. The
+layout checks are ``signoff run signoff/integrator.toml --only drawn`` and
+the settling figures ``signoff sim signoff/integrator.toml integrator_step
+--corner C``, all run on 2026-12-20. The plot in
+``doc/munas_integrator_layout.png`` is drawn by ``make layout-plot``.
+
+8.1 Metal3 lines too close to the MIM top plates
+   The first layout had 25 Magic markers of capm.11 (MIM top plate to
+   unrelated metal3 under 1.34 um). The metal3 lines of the last inner column
+   of the capacitor array ran 0.5 um from the bottom plate of the dummy
+   column, whose top plate sits only 0.2 um inside it. A gap that carries
+   metal3 lines is now wide enough to keep them 1.34 um from the next top
+   plate.
+
+8.2 Small metal3 pads
+   The stacked via3 and via2 where a metal4 line lands on a track left a
+   metal3 pad of 0.19 um2, under the 0.24 um2 of m3.6 (25 KLayout and 75
+   Magic markers). The pad is now 0.5 um square.
+
+8.3 Stacked rows of the folding sources
+   The two rows of interdigitated folding sources stood 1.5 um apart, and
+   their wells broke nwell.2a. The sources are now one row of 74 fingers in
+   ABBA order between dummies.
+
+8.4 Body tap on a strap
+   LVS found ``ap``, ``h2``, ``h4`` and ``h8`` joined to ``vss``. The via
+   of the body tap above the lower corner of the guard ring landed on the
+   lower source strap of the 1 um wide switches (``MN2``, ``MN16``, ``MN18``
+   and ``MN20``). The tap now leaves the ring downwards.
+
+8.5 Settling moved with the parasitics
+   The first extracted layout, with one long device row and every net taken
+   through both channels, settled in 23.1 ns at ``tt``, 31.6 ns at
+   ``ss_cold`` and 36.6 ns at ``ss_hot``, against 16.5 ns and 27.4 ns on the
+   schematic with its estimated wire loads. Without the extracted wiring
+   capacitance the same netlist settled in 25.6 ns at ``ss_hot`` (a scratch
+   copy of the run's deck, not kept), so the devices were not the cause.
+   Scratch copies that dropped the wiring of one group of nets at a time put
+   most of the loss on ``ap`` and ``bn``, which join the virtual ground in
+   the transfer, and on ``vout``. The layout was changed step by step, with
+   the ``ss_hot`` figure after each step.
+
+   ====================================================================  ========
+   Change                                                                ss_hot
+   ====================================================================  ========
+   first layout                                                          36.6 ns
+   slots packed, virtual-ground and output switches beside the OTA      32.0 ns
+   capacitor and X nets straight down to the device channel              31.2 ns
+   ``Csp``, ``Csn`` and ``Ci1`` on the lowest array row, one source row  30.4 ns
+   narrower signal tracks, more room around the capacitor nets           30.2 ns
+   each transmission gate on one riser per net                           29.4 ns
+   ====================================================================  ========
+
+   The layout now settles in 17.4 ns at ``tt``, 27.0 ns at ``ss_cold``,
+   29.4 ns at ``ss_hot`` and 12.1 ns at ``ff_cold``. The step at N = 1 is
+   0.550 V at ``tt``, against 0.540 V on the schematic. The wiring
+   capacitance causes it, since the scratch copy without it gave the
+   schematic's step (0.532 V at ``ss_hot``).
+
+8.6 MIM plate capacitance counted twice
+   Magic extracts 22.3 fF between the two plates of a lone 15.66 um
+   ``cap_mim_m3_1`` drawn by the kit's own generator (21.4 fF at 15.31 um),
+   on top of the device, because it counts metal4 over metal3 across the top
+   plate, where the MIM top plate itself lies between them. Every unit of
+   ``Chp``, ``Cs`` and ``Ci`` carries about 4.5% more in the extracted
+   netlist, so their ratios hold. A scratch copy of the ``ss_hot`` run with
+   this capacitance taken out settled 1.0 ns sooner (30.3 against 31.3 ns,
+   on a layout between the third and fourth steps above). The figures above
+   keep it.
