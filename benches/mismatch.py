@@ -129,7 +129,7 @@ def integrator_deck(env, fsig, vpk, nsteps, levels=STEP_LEVELS):
     lines += ["",
               "* integrator, its bias and the CDAC load, open while integrating",
               "xbias vdd 0 ibias iota vdd munas_bias",
-              "xint vdd 0 vin vref vout sxp sbp sxn sbn phi2 phi2d srn rst n2 n4 n8 iota "
+              "xint vdd 0 vin vref vout sxp sbp sxn sbn phi2 phi2d srn lo lo rst n2 n4 n8 iota "
               "munas_integrator",
               "xcdac vdd 0 vref vout top lo lo lo lo lo lo lo lo lo lo lo munas_cdac",
               "",
