@@ -491,6 +491,10 @@ set x [expr {$x + [cap_array $rows $x 0.0] + 2.0}]
 set rows [list [list [list cl vss $unit_side] [list cl vss $unit_side] [list vcn vss $unit_side]]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
 
+# balance samplers' capacitors
+set rows [list [list [list ap2 vref $unit_side] [list an2 vref $unit_side]]]
+set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
+
 # OTA bias resistors
 set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rp_length $rp_segments pcx vdd $x 0.0]}]
 set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rn_length $rn_segments vss ncx $x 0.0]}]
@@ -552,6 +556,14 @@ inverter phi2d phi2d_n
 gate_pair ap vref phi2d phi2d_n 1 2
 inverter sbn sbn_n
 gate_pair bn vref sbn sbn_n 6 12
+
+# balance samplers: to X in the transfer cycle, reset with the sampling pulses
+inverter sxp2 sxp2_n
+gate_pair ap2 x sxp2 sxp2_n 6 12
+gate_pair ap2 vref sxp sxp_n 1 2
+inverter sxn2 sxn2_n
+gate_pair an2 x sxn2 sxn2_n 6 12
+gate_pair an2 vref sxn sxn_n 1 2
 
 #-----------------------------------------------------------------------------
 # virtual ground, OTA output stage and output switches packed together
@@ -652,7 +664,8 @@ set linked [lmap net $link_nets_used {expr {$net in $lower_nets ? $net : [contin
 # lower channel
 set order {vss vg vout ap bn an bp x vref cl g2 g4 g8 h2 h4 h8 tail ic1 ic2 fold1 fold2 mir
            sink1 sink2 vcp vcn vbn pcx ncx iota sxp sxp_n sxn sxn_n sbp sbp_n sbn sbn_n
-           srn srn_n phi2d phi2d_n phi2 phi2_n rst rst_n n2 n2_n n4 n4_n n8 n8_n vdd}
+           srn srn_n phi2d phi2d_n phi2 phi2_n sxp2 sxp2_n sxn2 sxn2_n ap2 an2 rst rst_n
+           n2 n2_n n4 n4_n n8 n8_n vdd}
 lassign [tracks $order $lower_nets [expr {$row_top + 1.5}]] lower upper_start
 set x_link [dict create]
 set i 0
@@ -715,7 +728,7 @@ foreach {channel points} [list $lower $lower_points $upper $upper_points] {
 #=============================================================================
 # ports
 #=============================================================================
-foreach net {vdd vss vin vref vout sxp sbp sxn sbn phi2 phi2d srn rst n2 n4 n8 iota} {
+foreach net {vdd vss vin vref vout sxp sbp sxn sbn phi2 phi2d srn sxp2 sxn2 rst n2 n4 n8 iota} {
     if {[dict exists $lower_points $net]} {
         set channel $lower; set xs [dict get $lower_points $net]
     } else {

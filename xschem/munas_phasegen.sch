@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l21 lab=dl_n}
 C {devices/lab_pin.sym} 60 40 0 0 {name=l22 lab=tog}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l23 lab=tp}
 
-T {Csp switches: the vref side (sbp) opens one delay gate before the X side (sxp)} 300 -250 0 0 0.3 0.3 {}
+T {Csp switches: the vref side (sbp) opens two delay gates before the X side (sxp)} 300 -250 0 0 0.3 0.3 {}
 C {sky130_stdcells/or2_1.sym} 420 -180 0 0 {name=xsbpo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l24 lab=pp}
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l25 lab=phi_t}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 580 -180 0 0 {name=l27 lab=sbp_i}
 C {devices/lab_pin.sym} 660 -180 0 1 {name=l28 lab=sbp}
 C {sky130_stdcells/dlygate4sd3_1.sym} 420 -100 0 0 {name=xsxpd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l29 lab=pp}
-C {devices/lab_pin.sym} 460 -100 0 1 {name=l30 lab=sxp_i}
+C {devices/lab_pin.sym} 460 -100 0 1 {name=l30 lab=sxp_h}
 C {sky130_stdcells/buf_2.sym} 620 -100 0 0 {name=xsxpb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l31 lab=sxp_i}
 C {devices/lab_pin.sym} 660 -100 0 1 {name=l32 lab=sxp}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 580 40 0 0 {name=l36 lab=sbn_i}
 C {devices/lab_pin.sym} 660 40 0 1 {name=l37 lab=sbn}
 C {sky130_stdcells/dlygate4sd3_1.sym} 420 120 0 0 {name=xsxnd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 380 120 0 0 {name=l38 lab=tp}
-C {devices/lab_pin.sym} 460 120 0 1 {name=l39 lab=sxn_i}
+C {devices/lab_pin.sym} 460 120 0 1 {name=l39 lab=sxn_h}
 C {sky130_stdcells/buf_2.sym} 620 120 0 0 {name=xsxnb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 120 0 0 {name=l40 lab=sxn_i}
 C {devices/lab_pin.sym} 660 120 0 1 {name=l41 lab=sxn}
@@ -159,3 +159,10 @@ C {devices/lab_pin.sym} 1460 0 0 1 {name=l514 lab=sxn2_i}
 C {sky130_stdcells/buf_2.sym} 1620 0 0 0 {name=xsxn2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l515 lab=sxn2_i}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l516 lab=sxn2}
+T {second delay gate on each X-side drive: the switches' own thresholds ate the one-gate lead at the ss corners} 300 220 0 0 0.22 0.22 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 420 280 0 0 {name=xsxpd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 380 280 0 0 {name=l560 lab=sxp_h}
+C {devices/lab_pin.sym} 460 280 0 1 {name=l561 lab=sxp_i}
+C {sky130_stdcells/dlygate4sd3_1.sym} 420 360 0 0 {name=xsxnd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 380 360 0 0 {name=l562 lab=sxn_h}
+C {devices/lab_pin.sym} 460 360 0 1 {name=l563 lab=sxn_i}
