@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l21 lab=dl_n}
 C {devices/lab_pin.sym} 60 40 0 0 {name=l22 lab=tog}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l23 lab=tp}
 
-T {Csp switches: the vref side (sbp) opens two delay gates before the X side (sxp)} 300 -250 0 0 0.3 0.3 {}
+T {Csp switches: the vref side (sbp) opens three delay gates before the X side (sxp)} 300 -250 0 0 0.3 0.3 {}
 C {sky130_stdcells/or2_1.sym} 420 -180 0 0 {name=xsbpo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l24 lab=pp}
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l25 lab=phi_t}
@@ -159,10 +159,16 @@ C {devices/lab_pin.sym} 1460 0 0 1 {name=l514 lab=sxn2_i}
 C {sky130_stdcells/buf_2.sym} 1620 0 0 0 {name=xsxn2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l515 lab=sxn2_i}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l516 lab=sxn2}
-T {second delay gate on each X-side drive: the switches' own thresholds ate the one-gate lead at the ss corners} 300 220 0 0 0.22 0.22 {}
+T {two more delay gates on each X-side drive: with one, the lead was 40 ps at ss_cold and the X side opened first under mismatch} 300 220 0 0 0.22 0.22 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 420 280 0 0 {name=xsxpd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 380 280 0 0 {name=l560 lab=sxp_h}
-C {devices/lab_pin.sym} 460 280 0 1 {name=l561 lab=sxp_i}
+C {devices/lab_pin.sym} 460 280 0 1 {name=l561 lab=sxp_g}
 C {sky130_stdcells/dlygate4sd3_1.sym} 420 360 0 0 {name=xsxnd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 380 360 0 0 {name=l562 lab=sxn_h}
-C {devices/lab_pin.sym} 460 360 0 1 {name=l563 lab=sxn_i}
+C {devices/lab_pin.sym} 460 360 0 1 {name=l563 lab=sxn_g}
+C {sky130_stdcells/dlygate4sd3_1.sym} 420 440 0 0 {name=xsxpd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 380 440 0 0 {name=l570 lab=sxp_g}
+C {devices/lab_pin.sym} 460 440 0 1 {name=l571 lab=sxp_i}
+C {sky130_stdcells/dlygate4sd3_1.sym} 420 520 0 0 {name=xsxnd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 380 520 0 0 {name=l572 lab=sxn_g}
+C {devices/lab_pin.sym} 460 520 0 1 {name=l573 lab=sxn_i}
