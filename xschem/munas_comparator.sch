@@ -146,11 +146,11 @@ C {devices/lab_pin.sym} 230 -320 0 0 {name=l30 sel=true lab=intn}
 C {devices/lab_pin.sym} 230 -350 0 0 {name=l31 sel=true lab=vss}
 C {devices/lab_pin.sym} 270 -350 0 1 {name=l32 sel=true lab=latp}
 T {matches M3} 310 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -900 -200 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -900 -230 0 1 {name=l33 sel=true lab=intp}
 C {devices/lab_pin.sym} -900 -170 0 1 {name=l34 sel=true lab=vss}
-T {integrating capacitor, about 20 fF, sets t_int near 1.3 ns at tt so the noise stays near 0.2 mV} -1460 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {integrating capacitor, about 35 fF, keeps the noise under 0.4 mV at ff, 125 C, 1.62 V with low caps} -1460 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l35 sel=true lab=intn}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l36 sel=true lab=vss}
 T {matches C1} 920 -160 0 0 0.2 0.2 {}
