@@ -13,7 +13,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists logic gates test demo unit clean xtrtol-check
+.PHONY: all netlists logic gates test demo unit clean xtrtol-check crossed-corners
 
 all: netlists logic gates
 
@@ -79,6 +79,20 @@ xtrtol-check: all
 	    signoff sim benches/xtrtol_check.toml channel_xtrtol --corner $$corner \
 	        --at fsig=20e6 --at vpk=0.1 --at nsteps=8 --out build/xtrtol/$$corner || exit 1; \
 	done
+
+# Each block's shortest bench at the crossed corners, outside CI
+CROSSED_CORNERS := ss_cold_rclow ss_hot_rclow ff_cold_rchigh \
+                   ff_hot_lowv_rchigh ff_hot_lowv_rclow \
+                   sf_cold_lowv sf_hot_lowv fs_cold_lowv fs_hot_lowv \
+                   sf_cold_highv sf_hot_highv fs_cold_highv fs_hot_highv
+CROSSED_BENCHES := ota_loop gain_loop integrator_step comparator_noise cdac_transfer \
+                   delayline startup edge
+comma := ,
+space := $(subst x, ,x)
+
+crossed-corners: netlists
+	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) \
+	    --corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) -j 2 --out build/crossed
 
 clean:
 	rm -rf build
