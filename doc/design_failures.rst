@@ -36,6 +36,21 @@ block was designed, which are not kept.
    1/(2 t_int), so the bench now integrates up to that, which raised the
    estimate by the square root of two (0.32 mV rms at ``ss_hot``).
 
+1.5 Noise at the fast, hot, low-cap crossing
+   With 3 by 3 um integrating capacitors the noise estimate was 0.435 mV rms
+   at ``ff``, 125 C and 1.62 V with the resistors and capacitors low, and
+   0.404 mV at ``sf``, 125 C and 1.98 V (``signoff sim
+   benches/crossed_corners.toml comparator_noise`` at those corners). Fast
+   devices and a low MIM corner cut the integration time to 1.37 ns, which
+   widens the noise bandwidth. The integrating capacitors are now 4 by 4 um,
+   and the same crossings give 0.345 and 0.321 mV. At the locked corners the
+   estimate fell from 0.19 to 0.32 mV to 0.15 to 0.26 mV, and the slowest
+   decision, at ``ss_hot``, grew from 6.1 to 8.4 ns, inside its 10 ns
+   budget (``comparator_noise`` and ``cdac_transfer`` at ``tt``,
+   ``ss_cold``, ``ss_hot`` and ``ff_cold``, before and after). The CDAC
+   transfer codes moved by at most one code. A scratch copy with 5 by 5 um
+   capacitors gave 0.281 mV at the fast crossing with a 5.3 ns decision.
+
 2 Squarer
 =========
 
