@@ -491,24 +491,23 @@ set x [expr {$x + [cap_array $rows $x 0.0] + 2.0}]
 set rows [list [list [list cl vss $unit_side] [list cl vss $unit_side] [list vcn vss $unit_side]]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
 
-# balance samplers' capacitors
-set rows [list [list [list ap2 vref $unit_side] [list an2 vref $unit_side]]]
-set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
-
 # OTA bias resistors
 set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rp_length $rp_segments pcx vdd $x 0.0]}]
 set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rn_length $rn_segments vss ncx $x 0.0]}]
 
-# sampling and integrating capacitors in one array inside a ring of dummies
+# Sampling, balance and integrating capacitors in one array inside a ring of
+# dummies. The balance units sit apart with a dummy between them: their top
+# plates float between reset and sample, and a coupling between them lifted
+# the mean of X by 5 mV when they stood side by side in an array of their own.
 set u $unit_side
 set f $ci_frac
 set d dummy
 set rows [list \
-    [list $d $d $d $d $d $d $d $d] \
-    [list $d [list g4 h4 $f] [list g2 h2 $u] [list ap bp $u] [list an bn $u] [list vg vout $u] [list g4 h4 $f] $d] \
-    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] $d] \
-    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g4 h4 $u] [list g4 h4 $u] [list g8 h8 $f] [list g8 h8 $u] $d] \
-    [list $d $d $d $d $d $d $d $d]]
+    [list $d $d $d $d $d $d $d $d $d] \
+    [list $d [list g4 h4 $f] [list g2 h2 $u] [list ap bp $u] [list an bn $u] [list vg vout $u] [list g4 h4 $f] [list ap2 vref $u] $d] \
+    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] $d $d] \
+    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g4 h4 $u] [list g4 h4 $u] [list g8 h8 $f] [list g8 h8 $u] [list an2 vref $u] $d] \
+    [list $d $d $d $d $d $d $d $d $d]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
 
 # The nets at the sampling and integrating capacitors and at X come straight
@@ -664,8 +663,8 @@ set linked [lmap net $link_nets_used {expr {$net in $lower_nets ? $net : [contin
 # lower channel
 set order {vss vg vout ap bn an bp x vref cl g2 g4 g8 h2 h4 h8 tail ic1 ic2 fold1 fold2 mir
            sink1 sink2 vcp vcn vbn pcx ncx iota sxp sxp_n sxn sxn_n sbp sbp_n sbn sbn_n
-           srn srn_n phi2d phi2d_n phi2 phi2_n sxp2 sxp2_n sxn2 sxn2_n ap2 an2 rst rst_n
-           n2 n2_n n4 n4_n n8 n8_n vdd}
+           srn srn_n phi2d phi2d_n phi2 phi2_n sxp2 sxp2_n sxn2 sxn2_n rst rst_n an2
+           n2 n2_n n4 n4_n n8 n8_n ap2 vdd}
 lassign [tracks $order $lower_nets [expr {$row_top + 1.5}]] lower upper_start
 set x_link [dict create]
 set i 0
@@ -685,7 +684,9 @@ dict for {net x} $x_link { dict lappend lower_points $net $x }
 foreach item $direct_drops { dict lappend lower_points [lindex $item 0] [lindex $item 1] }
 
 # upper channel
-set order {vdd pcx ncx vcn cl vss vref vin g2 h2 g4 h4 g8 h8 x an bp bn ap vout vg}
+# The balance plates float between reset and sample, so their tracks lie
+# between quiet nets and never beside each other.
+set order {vdd ap2 pcx ncx vcn cl vss an2 vref vin g2 h2 g4 h4 g8 h8 x an bp bn ap vout vg}
 lassign [tracks $order $link_nets_used [expr {$upper_start + 1.5}]] upper passives_y
 set passives_y [expr {$passives_y + 1.0}]
 place $passives 0.0 $passives_y
