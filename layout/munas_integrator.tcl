@@ -496,16 +496,17 @@ set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rp_length $rp_s
 set x [expr {$x + [resistor sky130_fd_pr__res_high_po_0p69 0.69 $rn_length $rn_segments vss ncx $x 0.0]}]
 
 # Sampling, balance and integrating capacitors in one array inside a ring of
-# dummies. The balance units sit apart with a dummy between them: their top
-# plates float between reset and sample, and a coupling between them lifted
-# the mean of X by 5 mV when they stood side by side in an array of their own.
+# dummies. The balance units sit apart with a unit tied to vss between them:
+# their top plates float between reset and sample, and a coupling between
+# them lifted the mean of X by 5 mV when they stood side by side in an array
+# of their own. An inner dummy would float, so that unit has its own lines.
 set u $unit_side
 set f $ci_frac
 set d dummy
 set rows [list \
     [list $d $d $d $d $d $d $d $d $d] \
     [list $d [list g4 h4 $f] [list g2 h2 $u] [list ap bp $u] [list an bn $u] [list vg vout $u] [list g4 h4 $f] [list ap2 vref $u] $d] \
-    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] $d $d] \
+    [list $d [list g8 h8 $u] [list g8 h8 $f] [list g2 h2 $f] [list vg vout $f] [list g8 h8 $f] [list g8 h8 $u] [list vss vss $u] $d] \
     [list $d [list g8 h8 $u] [list g8 h8 $f] [list g4 h4 $u] [list g4 h4 $u] [list g8 h8 $f] [list g8 h8 $u] [list an2 vref $u] $d] \
     [list $d $d $d $d $d $d $d $d $d]]
 set x [expr {$x + [cap_array $rows $x 0.0] + 1.0}]
