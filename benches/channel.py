@@ -85,7 +85,7 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
              "rref vref_s vref 10",
              f"ibias vdd ibias {env['ibias']}",
              f"xtank vin 0 munas_tank fsig={fsig} vpk={vpk} cload={frontend.CLOAD} "
-             f"gload={frontend.GLOAD}",
+             f"gload={frontend.gload(fsig):.4g}",
              f"vclk clk_sar_s 0 pulse(0 {vdd} 10n 100p 100p {SAR_PERIOD / 2 - 100e-12:.6g} "
              f"{SAR_PERIOD:.6g})",
              "xbclk clk_sar_s 0 0 vdd vdd clk_sar sky130_fd_sc_hd__buf_2",

@@ -18,9 +18,14 @@ TSTEP = "0.1n"
 X_SETTLE = 2e-6
 X_TSTEP = "0.5n"
 
-# loaded input of vin with the samplers running, from the channel bench at tt
-CLOAD = "0.6p"
-GLOAD = "12.5u"
+# Loaded input of vin with the samplers and balance samplers running, read
+# from the settled vin of the edge and channel benches (15 and 20 MHz). The
+# conductance is mostly the samplers' own, so it grows with the tone.
+CLOAD = "0.55p"
+
+
+def gload(fsig):
+    return 24.5e-6 + 2.1e-12 * (fsig - 15e6)
 
 
 def static_source(name, node, volts):
@@ -46,7 +51,7 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP):
              f"vref_s vref_s 0 {env['vref']}",
              "rref vref_s vref 10",
              f"ibias vdd ibias {env['ibias']}",
-             f"xtank vin 0 munas_tank fsig={fsig} vpk={vpk} cload={CLOAD} gload={GLOAD}",
+             f"xtank vin 0 munas_tank fsig={fsig} vpk={vpk} cload={CLOAD} gload={gload(fsig):.4g}",
              f"vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd})",
              "xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
              static_source("off", "offset_mode", 0),
@@ -206,7 +211,7 @@ def squarer_delays(env, fsig, amplitudes, folder):
     names = []
     for index, amplitude in enumerate(amplitudes):
         lines += [f"xtank{index} vin{index} 0 munas_tank fsig={fsig} vpk={amplitude} "
-                  f"cload={CLOAD} gload={GLOAD}",
+                  f"cload={CLOAD} gload={gload(fsig):.4g}",
                   f"xsq{index} vdd 0 vin{index} clk_off offset_mode sq{index} munas_squarer",
                   f"xla{index} sq{index} 0 0 vdd vdd la{index} sky130_fd_sc_hd__inv_2",
                   f"xlb{index} sq{index} 0 0 vdd vdd lb{index} sky130_fd_sc_hd__inv_2"]

@@ -23,7 +23,7 @@ vdd     vdd      0       {vdd}
 vref_s  vref_s   0       {vref}
 rref    vref_s   vref    10
 ibias   vdd      ibias   {ibias}
-xtank   vin      0       munas_tank fsig={fsig} vpk={vpk} cload=0.6p gload=12.5u
+xtank   vin      0       munas_tank fsig={fsig} vpk={vpk} cload=0.55p gload={24.5e-6 + 2.1e-12*(fsig - 15e6)}
 
 vclk    clk_s    0       pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 xbclk   clk_s    0 0 vdd vdd clk_sar   sky130_fd_sc_hd__buf_2

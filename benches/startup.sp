@@ -16,7 +16,7 @@ vdd     vdd      0       pwl(0 0 10u {vdd})
 vref_s  vref_s   0       pwl(0 0 10u {vref})
 rref    vref_s   vref    10
 ibias   vdd      ibias   pwl(0 0 10u {ibias})
-xtank   vin      0       munas_tank fsig=17.5e6 vpk=0 cload=0.6p gload=12.5u
+xtank   vin      0       munas_tank fsig=17.5e6 vpk=0 cload=0.55p gload=24.5u
 
 *-----------------------------------------------------------------------------
 * static controls through kit buffers, reset held

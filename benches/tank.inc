@@ -8,7 +8,7 @@
 * before stepping to zero at t = 0, when the drive starts at the rising zero
 * crossing. vpk = 0 gives the silent tank of the offset transient.
 
-.subckt munas_tank vin vss fsig=17.5e6 vpk=0.3 cload=0.6p gload=12.5u
+.subckt munas_tank vin vss fsig=17.5e6 vpk=0.3 cload=0.55p gload=30u
 + vbias=0.9
 .param ltank  = 1u
 .param wtank  = {6.283185307179586*fsig}

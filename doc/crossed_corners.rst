@@ -149,9 +149,12 @@ needed there is at most 15.4 ns and the ``edge`` bench trims at codes 6 to
 of up to 0.38 ns, above the 0.35 ns of the edge budget. The bench itself
 would need to print its figures when a long code passes half a period.
 
-``x_offset_edge`` is missed at every crossed corner, 1.26 to 6.79 mV
-(worst at ``ss_hot_rclow``, 15 MHz), as at the locked corners. The cause is
-open and the row stands in the pending list.
+``x_offset_edge`` read 1.26 to 6.79 mV at the crossed corners (worst at
+``ss_hot_rclow``, 15 MHz). These runs came before the balance samplers, the
+three delay gates on the X-side drives and the drawn integrator, and the
+edge bench then read X about 200 ns after the tone starts, during its
+start-up transient (failure note on the sampler kicks). The crossed corners
+were not run again after those changes, which the pending list records.
 
 Every other row is met at every crossed corner. Three margins are thin:
 

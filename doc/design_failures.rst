@@ -219,7 +219,7 @@ by an inverter. The scratch decks named below drive the line and
    at the operating point (for example, the dump switches closed while
    idle). The cause and the fix that was kept are in 4.8.
 
-4.7 Slow-corner gain loss not from tracking
+4.7 Slow-corner gain loss
    With the top plate settled (see 6.3) the channel reads 100 mV at 20 MHz
    about 2% lower at the ``ss`` corners than at ``tt``, and 500 mV at
    15 MHz about 1% lower at ``ss_hot`` (``signoff sim signoff/munas.toml
@@ -229,9 +229,9 @@ by an inverter. The scratch decks named below drive the line and
    ``Csn`` at 12/0.15 and 36/0.35 um in place of 6/0.15 and 12/0.35 um made
    it worse: 100 mV read 4.1% low at ``ss_hot``, and the mean of X rose to
    11 to 17 mV above ``vref`` at ``tt`` from the larger charge injection.
-   The gates were put back. The cause of the loss is not found yet, and the
-   ``Ci`` fraction is set so that ``code_typical`` and the slow corners
-   share the margin.
+   The gates were put back. Most of the loss came from the order of the
+   sampling switches (4.9), and the rest from tracking at ``ss_cold``
+   (4.10).
 
 4.8 Sampler kicks lifted the mean of X
    The shift of 4.6 grows with the tone because of the sampling pattern,
@@ -281,6 +281,51 @@ by an inverter. The scratch decks named below drive the line and
    ``tt`` and -1.12 mV at ``ss_hot`` (``signoff sim signoff/munas.toml edge
    --corner tt,ss_hot --at fsig=15e6 --at vpk=0.3``). The start-up figure
    is still printed as ``x_offset_start_mv``.
+
+   In the first drawn integrator the balance samplers gave back only part
+   of this: the settled X sat 5.52 mV above ``vref`` at ``tt``, 300 mV and
+   17.5 MHz, against 0.81 mV on the schematic (edge bench, with and without
+   ``--schematic``). Scratch copies of the extracted netlist with groups of
+   parasitic capacitors removed put it on the balance plates: without those
+   of ``ap2`` and ``an2`` X settled at -0.05 mV, without those of ``ap`` and
+   ``an`` at +4.47 mV. The two balance units stood side by side in an array
+   of their own with adjacent tracks, and 27 fF joined their top plates,
+   which float between reset and sample, so one carried a part of the
+   other's swing into its own sample. The units now sit in the sampling
+   array with a unit tied to ``vss`` between them, and their tracks lie
+   between quiet nets. The coupling is 4.5 fF and X settles at +0.45 mV in
+   the same run.
+
+4.9 Bottom plate opened with the X side at the slow corners
+   The mismatch bench found no sampling edge in four of its 20 samples at
+   ``ss_cold`` (failure note 5.8). The vref-side drives (``sbp``, ``sbn``)
+   fell only 35 to 48 ps before the X-side drives (``sxp``, ``sxn``) at
+   ``ss_cold``, against about 225 ps at ``tt``, and under mismatch the order
+   inverted. In a scratch copy of the mismatch bench's integrator deck at
+   ``ss_cold``, opening the X side 0.1 ns before the bottom plate lowered the
+   gain by 1.75%. Each X-side drive now passes three delay gates in place of
+   one. With two, the lead at ``ss_cold`` was 0.40 to 0.44 ns on the trim
+   runs of ``signoff sim signoff/munas.toml channel --corner ss_cold --at
+   fsig=20e6 --at vpk=0.1 --at nsteps=8``, and 100 mV at 20 MHz read 0.66%
+   low at ``ss_hot`` in the same command there, against 2.60% low with one
+   gate. The two runs also differ in the integrator, extracted in the
+   second, so the 1.9% is not all the order's.
+
+4.10 Tracking at ``ss_cold`` against settling
+   With the order mended, ``ss_cold`` still read 100 mV at 20 MHz 2.9%
+   below ``tt`` (-1.09% against +1.83%, extracted integrator, two delay
+   gates). Near 1.0 V at 1.62 V and -40 C only the PMOS of the X-side gates
+   conducts, and the sample lags the tone. With the X-side gates of ``Csp``
+   and ``Csn`` doubled to 12/0.15 and 24/0.35 um on the schematic, the
+   spread fell to 1.2% (+0.26% at ``tt``, -0.93% at ``ss_cold``, ``signoff
+   sim signoff/munas.toml channel --schematic`` at the same settings). The
+   extracted integrator then settled in 30.05 ns at ``ss_hot``, over its
+   30 ns (29.95 ns with the PMOS alone doubled, 29.45 ns as drawn,
+   ``signoff sim signoff/integrator.toml integrator_step``), and the settled
+   X sat 1.9 mV below ``vref`` at ``ss_cold`` from the larger injection (edge
+   bench, schematic, 100 mV at 20 MHz). The gates stay at 6/0.15 and
+   12/0.35 um, and the ``Ci`` fraction centres the corners instead. Wider
+   gates need margin in the integrator's settling first.
 
 5 Benches
 =========
@@ -478,16 +523,16 @@ the settling figures ``signoff sim signoff/integrator.toml integrator_step
    the transfer, and on ``vout``. The layout was changed step by step, with
    the ``ss_hot`` figure after each step.
 
-   ====================================================================  ========
-   Change                                                                ss_hot
-   ====================================================================  ========
-   first layout                                                          36.6 ns
-   slots packed, virtual-ground and output switches beside the OTA      32.0 ns
-   capacitor and X nets straight down to the device channel              31.2 ns
-   ``Csp``, ``Csn`` and ``Ci1`` on the lowest array row, one source row  30.4 ns
-   narrower signal tracks, more room around the capacitor nets           30.2 ns
-   each transmission gate on one riser per net                           29.4 ns
-   ====================================================================  ========
+   ========================================================================  ========
+   Change                                                                    ss_hot
+   ========================================================================  ========
+   first layout                                                              36.6 ns
+   slots packed, virtual-ground and output switches beside the OTA           32.0 ns
+   capacitor and X nets straight down to the device channel                  31.2 ns
+   ``Csp``, ``Csn`` and ``Ci1`` on the lowest array row, one source row      30.4 ns
+   narrower signal tracks, more room around the capacitor nets               30.2 ns
+   each transmission gate on one riser per net                               29.4 ns
+   ========================================================================  ========
 
    The layout now settles in 17.4 ns at ``tt``, 27.0 ns at ``ss_cold``,
    29.4 ns at ``ss_hot`` and 12.1 ns at ``ff_cold``. The step at N = 1 is

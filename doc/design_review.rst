@@ -272,3 +272,90 @@ the test or run that covers it.
      - The channel bench stores the offset with its residue's fraction, less
        half an LSB.
      - The channel rows at 100 mV, and a unit test of the stored code.
+
+4 Findings of the corner, mismatch and layout runs
+===================================================
+
+The channel was run at every corner, each block's shortest bench at the
+crossed corners, the mismatch bench with 20 seeds at ``ss_cold``, and the
+integrator was drawn and extracted. Each finding below gives the failing
+case, its severity, the fix now in the design and the test or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-25
+     - The vref-side switch of each sampler opened only 35 to 48 ps before
+       the X side at ``ss_cold``, and after it in 4 of 20 mismatch samples,
+       where the trim found no sampling edge. Opening the X side first
+       lowers the gain by about 1.75%.
+     - serious
+     - Three delay gates on each X-side drive in place of one.
+     - The mismatch bench (every sample must trim) and the channel rows at
+       the ``ss`` corners.
+   * - DR-26
+     - In the first drawn integrator the two balance capacitors stood side
+       by side with adjacent tracks, and 27 fF between their floating top
+       plates lifted X 5.5 mV above ``vref`` at 300 mV, against 0.8 mV on
+       the schematic.
+     - serious
+     - The balance units sit in the sampling array, apart, and their tracks
+       lie between quiet nets (4.5 fF left).
+     - ``x_offset_100mv``, ``x_offset_500mv`` and ``x_offset_edge`` on the
+       extracted integrator.
+   * - DR-27
+     - The comparator's noise estimate reached 0.435 mV at the crossed
+       corner ``ff_hot_lowv_rclow``.
+     - serious
+     - Integrating capacitors 4 by 4 um in place of 3 by 3 um.
+     - ``comparator_noise`` and the crossed-corner record.
+   * - DR-28
+     - The extracted integrator gives a 2% larger step than its schematic,
+       so the channel read 2.1% high at ``tt``.
+     - serious
+     - The ``Ci`` fraction was set again from a whole conversion at ``tt``
+       on the extracted integrator.
+     - ``code_typical`` and the other channel rows on the extracted
+       integrator.
+   * - DR-29
+     - ``ss_cold`` reads 100 mV at 20 MHz about 3% below ``tt`` because the
+       X-side gates track slowly there. Doubling them narrows the spread to
+       1.2% but takes the extracted integrator's settling over 30 ns.
+     - minor
+     - Not fixed. The ``Ci`` fraction centres the corners.
+     - The channel rows at every corner. Pending until the settling has
+       margin.
+   * - DR-30
+     - The row ``integrator_settling_extracted`` cannot be signed off while
+       its bench loads the integrator with the undrawn CDAC.
+     - minor
+     - Not fixed. The figure is printed on the extracted integrator with
+       the CDAC's schematic.
+     - Pending until the CDAC is drawn.
+   * - DR-31
+     - The comparator's offset under mismatch (sd 14.5 mV, worst -36.7 mV at
+       ``ss_cold``) nearly uses up the 40-LSB pedestal, so the offset
+       conversion may clip at code 0.
+     - serious
+     - Not fixed.
+     - Pending. The logic bench's clipped-code case comes with later work.
+   * - DR-32
+     - The OTA's phase margin moves about 8 deg with the resistor corner,
+       60.7 deg at ``ss_cold_rclow`` with N = 8.
+     - minor
+     - Not fixed.
+     - Pending, with the crossed-corner record.
+   * - DR-33
+     - The edge bench read X about 200 ns after the tone starts, a
+       start-up transient of the high-pass node.
+     - minor
+     - The bench runs a 2 us transient at the trimmed code and reads X over
+       its last two periods.
+     - ``x_offset_edge``.

@@ -277,30 +277,31 @@ C {devices/lab_pin.sym} 1420 -10 0 1 {name=l177 lab=vref}
 T {integrating capacitors: N units of Ci; the unit is sized to set the end-to-end gain to 1.0} 0 100 0 0 0.3 0.3 {}
 T {Units not selected are switched off at both plates and parked on vref, so they never load vout.} 0 160 0 0 0.22 0.22 {}
 T {Ci unit: one unit cell and one fractional square in parallel} 0 130 0 0 0.22 0.22 {}
-T {The fractional square's side (15.31 um) is the one gain trim of the channel. The first whole
-conversion at tt set it for an end-to-end gain of 1.0. It is drawn as ci_frac in the layout script.} 900 380 0 0 0.22 0.22 {}
+T {The fractional square's side (15.44 um) is the one gain trim of the channel. Whole conversions
+on the extracted integrator set it, centred between tt and the slow corners. It is drawn as ci_frac
+in the layout script.} 900 380 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 60 220 0 0 {name=Ci1 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 190 0 0 {name=l178 lab=vg}
 C {devices/lab_pin.sym} 60 250 0 0 {name=l179 lab=vout}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 220 0 0 {name=Ci1f model=cap_mim_m3_1 W=15.31 L=15.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 220 0 0 {name=Ci1f model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 140 190 0 0 {name=l236 lab=vg}
 C {devices/lab_pin.sym} 140 250 0 0 {name=l237 lab=vout}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 220 0 0 {name=Ci2 model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 190 0 0 {name=l180 lab=g2}
 C {devices/lab_pin.sym} 260 250 0 0 {name=l181 lab=h2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 220 0 0 {name=Ci2f model=cap_mim_m3_1 W=15.31 L=15.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 220 0 0 {name=Ci2f model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l238 lab=g2}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l239 lab=h2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 220 0 0 {name=Ci4[1:0] model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l182 lab=g4}
 C {devices/lab_pin.sym} 460 250 0 0 {name=l183 lab=h4}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 540 220 0 0 {name=Ci4f[1:0] model=cap_mim_m3_1 W=15.31 L=15.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 220 0 0 {name=Ci4f[1:0] model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l240 lab=g4}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l241 lab=h4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 220 0 0 {name=Ci8[3:0] model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 190 0 0 {name=l184 lab=g8}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l185 lab=h8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 220 0 0 {name=Ci8f[3:0] model=cap_mim_m3_1 W=15.31 L=15.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 220 0 0 {name=Ci8f[3:0] model=cap_mim_m3_1 W=15.44 L=15.44 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l242 lab=g8}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l243 lab=h8}
 T {folded-cascode OTA, vref on its non-inverting input} 900 100 0 0 0.3 0.3 {}
