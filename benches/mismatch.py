@@ -160,6 +160,9 @@ def number(text, names):
         raise sim.SimulationError(f"capacitor size {text} is neither a number nor a parameter")
 
 
+SCHEMATIC = sim.ROOT / "build" / "xschem" / "munas_integrator.spice"
+
+
 def capacitor_ratio(netlist, nsteps, dw):
     """Cs / Ci at N = NSTEPS from the integrator's drawn MIM sizes, each
     capacitor taken as (w + dw)(l + dw) times its copies, as the kit models
@@ -249,7 +252,9 @@ def integrator(env, fsig, vpk, nsteps, folder):
     printed = sim.parse_figures(output)
     if "cap_dw_um" not in printed:
         raise sim.SimulationError("the integrator deck printed no MIM edge term")
-    ratio = capacitor_ratio(Path(env["netlist"]).read_text(), nsteps, printed["cap_dw_um"])
+    # The drawn ratio comes from the schematic: an extracted integrator has
+    # its capacitors renamed and carries their wiring as well.
+    ratio = capacitor_ratio(SCHEMATIC.read_text(), nsteps, printed["cap_dw_um"])
     time, waves = sim.read_wrdata(Path(folder) / "integrator.txt", INTEGRATOR_NAMES)
     return integrator_figures(time, waves, env["vdd"], nsteps, ratio), cpu
 

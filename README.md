@@ -65,6 +65,8 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
 The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 14 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
 
+The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (`make layout` writes `build/layout/munas_integrator.gds`, `make layout-plot` redraws `doc/munas_integrator_layout.png`). Every bench of `signoff/munas.toml` simulates the integrator from its extracted layout (capacitance only), and `signoff/integrator.toml` checks the layout itself (DRC, LVS, extraction, settling). Each block's shortest bench at the crossed corners runs with `make crossed-corners`, outside CI (`doc/crossed_corners.rst`).
+
 The check of ngspice's XSPICE time-step tolerance that the channel decks rely on is `make xtrtol-check`, which compares one conversion with and without `xtrtol = 7` at 100 mV and 20 MHz at `tt` and `ss_cold`.
 
 Build everything from source and run the checks, as CI does:
@@ -80,11 +82,12 @@ The tree below holds every source. Generated netlists and reports go to `build/`
 | Folder | Contents |
 |---|---|
 | `xschem/` | the eight leaf cells, `NAME.sch` and `NAME.sym` |
+| `layout/` | the Magic script that draws `munas_integrator` with its OTA, and the plot script |
 | `spice/` | `munas_analog`, `munas` (logic in `d_cosim`) and `munas_gl` (logic as kit gates) |
 | `rtl/` | `munas_ctrl.sv` |
 | `flow/` | the Yosys script that maps the logic to `sky130_fd_sc_hd` |
 | `benches/` | ngspice decks, command benches and the shared tank |
 | `tools/` | the gate-netlist writer |
-| `signoff/` | the locked limits, the configuration and `pending` |
+| `signoff/` | the locked limits, the configurations (`munas.toml`, and `integrator.toml` for the drawn integrator) and `pending` |
 | `tests/` | unit tests of the measures and the gate writer, test inputs in `cases/`, planted faults |
-| `doc/` | design review record, CPU budget, design failure notes |
+| `doc/` | design review record, CPU budget, design failure notes, crossed-corner record, layout plot |
