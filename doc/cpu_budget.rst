@@ -41,6 +41,26 @@ The table below gives the cost of each kind of run.
        frequency
      - 59 to 160 CPU s a run
      - ``signoff sim signoff/munas.toml edge`` and ``.ci/run``
+   * - whole channel with the balance samplers, schematic integrator,
+       100 mV at 20 MHz, ``ss_hot``
+     - trim 64 s, offset 209 s, two conversions 453 s, 726 CPU s
+     - ``signoff sim signoff/munas.toml channel --corner tt,ss_hot``, before
+       the integrator was drawn
+   * - whole channel on the extracted integrator, every row setting and
+       corner
+     - 1293 to 1931 s of wall time a run on a core of its own; the two ``ff_cold`` runs took 1823 and 1931 s, over 30 minutes
+     - ``.ci/run`` on a clean clone
+   * - edge bench with the 2 us run that reads the settled X
+     - 491 to 741 s of wall time a run
+     - ``.ci/run`` on a clean clone
+   * - mismatch bench, one seed at ``ss_cold``: trim, integrator steps,
+       comparator offset search
+     - 205 to 233 CPU s a seed, 20 seeds
+     - ``.ci/run`` on a clean clone
+   * - drawn integrator: DRC (KLayout and Magic), LVS, extraction,
+       settling at four corners
+     - DRC 18 s, LVS 5 s, extraction 5 s, settling 43 to 49 s a corner, the layout fault 6 s
+     - ``signoff run signoff/integrator.toml`` in ``.ci/run``
    * - gate-level power deck, first 600 ns (operating point, reset, first
        steps), ``tt``
      - 4965 time points and 708 CPU s at ``reltol`` 1e-4, 1767 time points
@@ -48,8 +68,8 @@ The table below gives the cost of each kind of run.
        point included
      - scratch copies of the power deck, kept out of the tree
    * - gate-level power bench, one conversion at 20 MHz
-     - 2.09 us of conversion in 570 s of wall time on a core of its own
-     - ``.ci/run`` on a clean clone, 2026-12-20
+     - 768 s of wall time on a core of its own
+     - ``.ci/run`` on a clean clone
 
 Two settings were each checked against a run without them before the
 benches relied on them. ``xtrtol = 7`` in the channel decks moved ``vout``
@@ -65,7 +85,7 @@ supply power from 0.8110 to 0.8102 mW, and device bypass with ``reltol``
 
 The first-cut channel cost over 35 CPU minutes for one conversion. Three
 changes brought a whole channel run, with its trim, offset transient and two
-conversions, to 12 to 17 CPU minutes.
+conversions, to 12 to 17 CPU minutes on the schematic.
 
 - The delay line is two starved stages with switched loads, 41
   transistors in place of 313.
@@ -79,7 +99,12 @@ to gmin stepping (see the failure notes), and the deck carried a 50 ps step
 cap. Device bypass and ``reltol`` 1e-3 cut its time points by 2.8 times at
 the cost above.
 
-Each bench's ``minutes`` in ``signoff/munas.toml`` is set at about twice its
+The drawn integrator then raised the cost again. Its extracted netlist
+carries about a thousand coupling capacitors, and with it and the balance
+samplers a whole channel run takes 22 to 32 minutes on a core of its own,
+over the 30 minutes a run that the plan allows at ``ff_cold``. The channel bench's time-out is 60 minutes until that cost is
+mended, and the overrun stands in ``signoff/pending`` (row
+``channel-cost``). Every other bench's ``minutes`` is set at about twice its
 worst measured run and never over 30.
 
 3 CI
@@ -87,6 +112,6 @@ worst measured run and never over 30.
 
 CI prints the wall time of the whole run and, from
 ``benches/cpu_report.py``, the CPU seconds of every bench run. The
-``.ci/run`` on a clean clone on 2026-12-20 took 1598 s of wall time on 8
-cores, for 9905 s of bench time in all. Its nine channel runs were the
-longest single runs.
+``.ci/run`` on a clean clone on 2026-12-20 took 3753 s of wall time on 8 cores, for 32560 s of bench time in all. Its nine channel
+runs were the longest single runs, and the last of them starts only when a
+core frees, so the channel bench sets the wall time.

@@ -309,7 +309,10 @@ by an inverter. The scratch decks named below drive the line and
    fsig=20e6 --at vpk=0.1 --at nsteps=8``, and 100 mV at 20 MHz read 0.66%
    low at ``ss_hot`` in the same command there, against 2.60% low with one
    gate. The two runs also differ in the integrator, extracted in the
-   second, so the 1.9% is not all the order's.
+   second, so the 1.9% is not all the order's. With three gates the lead is
+   0.73 to 0.76 ns at ``ss_cold``, 1.02 to 1.05 ns at ``tt`` and 0.66 to
+   0.68 ns at ``ff_cold``, read at half ``vdd`` on the trim runs at code 0
+   of the channel bench in the CI run (100 mV at 20 MHz).
 
 4.10 Tracking at ``ss_cold`` against settling
    With the order mended, ``ss_cold`` still read 100 mV at 20 MHz 2.9%
@@ -396,10 +399,11 @@ by an inverter. The scratch decks named below drive the line and
    ``ss_cold``, opening the X-side switch 0.1 ns before the bottom plate
    lowered the integrator's gain by 1.75% (+2.95% against the drawn
    ``Cs/Ci`` in the bench's order, +1.19% with the X side first). The
-   phase generator keeps less margin than the 0.5 ns of the plan, and the
-   design is not changed yet. The bench now runs the integrator and
-   comparator parts of a sample whose trim fails, prints their figures and
-   exits non-zero.
+   phase generator kept less margin than the 0.5 ns of the plan. It now
+   has three delay gates on each X-side drive (4.9), and in the CI run of
+   the mismatch bench every one of the 20 samples trims, with an edge error
+   of 0.14 to 0.70 ns. The bench runs the integrator and comparator parts of a sample
+   whose trim fails, prints their figures and exits non-zero.
 
 6 CDAC and comparator bench
 ===========================
