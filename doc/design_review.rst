@@ -214,13 +214,15 @@ the test or run that covers it.
    * - DR-17
      - X sits off ``vref`` with the samplers running.
      - minor
-     - Fixed. The shift that grew with the tone came from the samplers'
-       kicks, both in the sample cycle, not from the switches' gate area.
-       Balance samplers in the transfer cycle kick X every half period,
-       and the edge bench reads X once it has settled (failure note on the
-       sampler kicks).
+     - Partly fixed. The shift that grew with the tone came from the
+       samplers' kicks, both in the sample cycle, not from the switches'
+       gate area. Balance samplers in the transfer cycle kick X every half
+       period, and the edge bench reads X once it has settled (failure note
+       on the sampler kicks). On the extracted integrator X still sits 1.0
+       to 3.0 mV off ``vref`` in the channel runs and up to 8.1 mV on the
+       edge bench at ``ss_cold``.
      - ``x_offset_edge``, ``x_offset_100mv`` and ``x_offset_500mv`` at every
-       corner.
+       corner, missed and pending.
    * - DR-18
      - The comparator noise bench typed in its own copy of the input pair.
      - minor
