@@ -65,7 +65,7 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
     make demo
 
-The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 14 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
+The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 25 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
 
 The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (`make layout` writes `build/layout/munas_integrator.gds`, `make layout-plot` redraws `doc/munas_integrator_layout.png`). Every bench of `signoff/munas.toml` simulates the integrator from its extracted layout (capacitance only), and `signoff/integrator.toml` checks the layout itself (DRC, LVS, extraction, settling). Each block's shortest bench at the crossed corners runs with `make crossed-corners`, outside CI (`doc/crossed_corners.rst`).
 
