@@ -405,6 +405,14 @@ by an inverter. The scratch decks named below drive the line and
    of 0.14 to 0.70 ns. The bench runs the integrator and comparator parts of a sample
    whose trim fails, prints their figures and exits non-zero.
 
+5.9 Mismatch bench read the extracted integrator's capacitors
+   In the first CI run with the drawn integrator every sample of the
+   mismatch bench failed its integrator part with "the integrator has no
+   XCsp and XCsn", because the drawn ``Cs/Ci`` was read from the netlist
+   that signoff passes, which is now extracted and renames the capacitors.
+   The bench now reads the ratio from the schematic netlist, and in the
+   next CI run all 20 samples printed their integrator figures.
+
 6 CDAC and comparator bench
 ===========================
 
@@ -554,3 +562,13 @@ the settling figures ``signoff sim signoff/integrator.toml integrator_step
    this capacitance taken out settled 1.0 ns sooner (30.3 against 31.3 ns,
    on a layout between the third and fourth steps above). The figures above
    keep it.
+
+8.7 A dummy unit left floating inside the array
+   With the balance units moved into the sampling array, one inner slot
+   held a dummy unit. Dummies are tied to ``vss`` only through the ring
+   they form, so the inner one floated, and every front-end transient at
+   ``tt`` stopped at the operating point (singular matrix at the dummy's
+   net, ``signoff sim signoff/munas.toml edge --corner tt --at
+   fsig=17.5e6 --at vpk=0.3``). LVS passed, because a floating unit is no
+   device of the schematic. The slot now holds a unit with both plates on
+   their own ``vss`` lines, and the same run settles.

@@ -306,7 +306,8 @@ covers it.
      - In the first drawn integrator the two balance capacitors stood side
        by side with adjacent tracks, and 27 fF between their floating top
        plates lifted X 5.5 mV above ``vref`` at 300 mV, against 0.8 mV on
-       the schematic.
+       the schematic. Figures from the edge bench at ``tt`` and 17.5 MHz, extracted
+       and schematic (failure note on the sampler kicks).
      - serious
      - The balance units sit in the sampling array, apart, and their tracks
        lie between quiet nets (4.5 fF left).
