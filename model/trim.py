@@ -26,8 +26,9 @@ TANK_Q       = 10.0
 # convert 10, finish 1.
 SAR_CLOCKS_PER_CONVERSION = 27.5
 
-# Step clocks from arm to int_done: arm synchroniser 2, enable 1, N transfers,
-# and half a step of phase on average.
+# int_done comes on the (N + 3)th step edge after arm (synchroniser 2,
+# enable 1, N transfers), and the first edge lags arm by half a step on
+# average.
 STEP_CLOCKS_BEFORE_TRANSFER = 2.5
 
 
