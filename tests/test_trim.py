@@ -298,6 +298,20 @@ def test_truncation_bias_cancels():
     assert abs(truncation_errors(stored_by_tester).mean()) < 0.25
 
 
+def test_tester_mean_meets_the_residue_less_half():
+    # The channel bench stores its residue figure less half an LSB in place
+    # of the tester's 16 conversions, so the two must agree.
+    gaps = []
+    for seed in range(40):
+        rng = np.random.default_rng(900 + seed)
+        pedestal = PEDESTAL + rng.uniform(0.0, 1.0)
+        gaps.append(stored_by_tester(pedestal, rng) - trim.offset_from_mean(pedestal - 0.5))
+    assert abs(np.mean(gaps)) < 0.5
+    assert np.max(np.abs(gaps)) <= 2
+    residue = truncation_errors(lambda p, rng: trim.offset_from_mean(p - 0.5)).mean()
+    assert abs(residue) < 0.25
+
+
 def test_truncation_rule_has_the_right_sign():
     less_half = truncation_errors(lambda p, rng: stored_by_tester(p, rng) - 2).mean()
     residue = truncation_errors(lambda p, rng: trim.offset_from_mean(p)).mean()
