@@ -13,7 +13,8 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check crossed-corners
+.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check crossed-corners \
+        datasheet-plots
 
 all: netlists layout logic gates
 
@@ -110,6 +111,17 @@ space := $(subst x, ,x)
 crossed-corners: netlists layout
 	signoff sim benches/crossed_corners.toml $(CROSSED_BENCHES) \
 	    --corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) -j 2 --out build/crossed
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from a sign-off run of signoff/munas.toml
+# ----------------------------------------------------------------------------
+DATASHEET_RUN   ?= build/signoff/munas
+DATASHEET_LABEL ?= signoff run in $(DATASHEET_RUN)
+SETTLING_WAVE   := $(DATASHEET_RUN)/spec/integrator_step/ss_hot_nsteps_1/integrator_step.txt
+
+datasheet-plots:
+	$(PYTHON) tools/plot_datasheet.py settling --corner ss_hot --source "extracted layout" \
+	    --run "$(DATASHEET_LABEL)" --plot doc/integrator_settling.png $(SETTLING_WAVE)
 
 clean:
 	rm -rf build
