@@ -1,0 +1,526 @@
+================
+Munas datasheet
+================
+
+1 Design
+========
+
+Munas is a hard macro on SKY130 that digitises the amplitude of a 15 to
+20 MHz inductive-sensor tone to 10 bits, with two more bits below the LSB
+once the stored offset is subtracted. It runs from 1.62 to 1.98 V and -40 to
+125 C, and after production trim its error is specified within 3% of
+reading. The tone at ``vin`` feeds a timing path and an amplitude path.
+
+::
+
+            +-- Chp --X-- Csp / Csn --[ integrator, OTA ]-- vout --[ CDAC ]-- top --[ comparator ]-- cmp
+            |         |   peak / trough           ^                 ^ bits            ^ cmp_clk      |
+            |        Rhp -- vref             phases|                 |                 |              |
+    vin ----+                          [ phase generator ]    [ munas_ctrl, SystemVerilog ] <--------+
+            |                              ^       ^     |          ^          ^
+            +--[ squarer ]-- mux -- sq --[ delay line ]-- dl    step_clk    clk_sar
+                             ^                ^ trim[4:0]
+                          clk_off          ibias --[ bias ]
+
+The timing path places two sampling edges, one on the positive peak of the
+tone and one on the negative peak. An AC-coupled common-source stage with
+resistive self-bias and a self-biased inverter limiter square the tone into
+``sq``. In offset mode a kit multiplexer passes ``clk_off`` instead. The
+delay line is two current-starved stages, and the node of each carries
+binary-weighted MIM loads of 1 to 16 units (9.2 fF each), switched by the
+5-bit code ``trim[4:0]``. It delays ``sq`` into ``dl`` by about 5 ns at
+code 0 plus 0.55 ns a code, which spans the quarter period less the
+squarer's delay at every corner. The peak pulse ``sq AND NOT dl`` falls on the positive peak,
+and the trough pulse ``NOT sq AND dl`` falls half a period later on the
+negative peak. The phase generator builds these pulses and the
+non-overlapping switch phases from ``sky130_fd_sc_hd`` gates, and opens the
+``vref`` side of each sampling capacitor before its X side.
+
+The amplitude path is a switched-capacitor integrator behind a high-pass
+network. ``Chp`` (8 pF) and ``Rhp`` (200 kOhm to ``vref``) hold node X at
+1.0 V with a corner near 100 kHz. ``Csp`` samples X at the positive peak and
+``Csn`` at the negative peak of one tone cycle, and both charges are
+transferred into the integrator in the next cycle, so one step takes two
+tone cycles. The charges that the two samples draw from X cancel, and a pair
+of balance samplers repeats the same kicks in the transfer cycle so that the
+mean of X stays near ``vref``. The integrating capacitor ``Ci`` is switched to
+N units (N = 1, 2, 4 or 8) around a folded-cascode OTA, so after N steps
+``vout`` holds the mean of N peak-to-trough differences. The samplers run on
+every step. Outside the integrate phase each transfer returns the charge to
+``vref``, which keeps the load on the tank constant.
+
+In the hold phase a 10-bit binary top-plate-sampled capacitor DAC of 1024
+units (``cap_mim_m3_1``, 9.25 fF each) samples ``vout``, and a StrongARM
+comparator with an SR latch converts it against ``vref``. Bits 5 and 3 are
+held high while the top plate tracks and are dropped before the MSB trial,
+which adds a pedestal of 40 LSB with no extra capacitor. The stored offset
+code removes the pedestal together with every other offset. The gain is set
+end to end to 1.0, so the ideal code is ``1024 * Vpk / vref`` (102.4 at
+100 mV, 307.2 at 300 mV and 512 at 500 mV, with ``vref`` at 1.0 V).
+
+The control logic ``munas_ctrl`` (SystemVerilog) counts the steps, holds the
+integrator, runs the successive approximation and subtracts the offset code.
+``munas_bias`` mirrors the 10 uA at ``ibias`` into the OTA and the delay
+line.
+
+The integrator with its OTA, switches and capacitors is drawn in Magic and
+is the only drawn block. The plot below is drawn from its layout by
+``make layout-plot``. In the CI run of section 4 it measured
+138,338 um2, with no DRC violation, an LVS match of 139 devices and 19
+ports, and 4526 fF of extracted wiring capacitance.
+
+.. figure:: munas_integrator_layout.png
+   :width: 100%
+
+   Drawn integrator: the 16 units of ``Chp`` (left) and the array of
+   sampling, balance and integrating units (right) above the row of
+   switches and OTA devices.
+
+2 Pins
+======
+
+Every macro pin is listed below. Digital pins swing from ``vss`` to
+``vdd``. The benches drive every digital input through a kit buffer, and
+every digital output leaves the macro through a ``sky130_fd_sc_hd__buf_2``.
+
+=======================  =========  =====================================  ===============================
+Pin                      Direction  Description                            Level
+=======================  =========  =====================================  ===============================
+``vdd``                  supply     supply                                 1.62 to 1.98 V
+``vss``                  supply     ground                                 0 V
+``vin``                  input      sensor tank node                       DC set by the tank (0.9 V in
+                                                                           the benches), up to 0.55 V peak
+``vref``                 input      reference of X, the integrator and     1.0 V, source impedance 10 Ohm
+                                    the comparator
+``ibias``                input      bias current into the macro            10 uA
+``clk_sar``              input      SAR clock                              25 MHz, digital
+``clk_off``              input      clock at the sensor frequency for      15 to 20 MHz, digital
+                                    offset capture
+``offset_mode``          input      1 selects ``clk_off`` and outputs the  digital
+                                    raw code
+``start``                input      conversion request, held high for      digital
+                                    continuous conversion
+``rst_n``                input      asynchronous reset, active low         digital
+``nsel1``, ``nsel0``     input      ``nsel[1:0]``, 0 to 3 select           digital
+                                    N = 1, 2, 4, 8
+``trim4`` to ``trim0``   input      ``trim[4:0]``, delay code 0 to 31      digital
+``oc11`` to ``oc0``      input      ``offset_code[11:0]``, stored offset   digital
+                                    in quarter LSB
+``code11`` to ``code0``  output     ``code[11:0]``, result in quarter LSB  digital
+``done``                 output     high for one SAR clock as each         digital
+                                    conversion ends
+``no_tone``              output     high after a conversion that timed     digital
+                                    out
+=======================  =========  =====================================  ===============================
+
+3 Operation and timing
+======================
+
+3.1 Conversion
+--------------
+
+A conversion starts on a rising edge of ``clk_sar`` that finds ``start``
+high, and ``nsel``, ``offset_code`` and ``offset_mode`` are taken at that
+edge. With ``start`` held high the conversions follow each other. The phases
+are listed below.
+
+=========  =====================  ==========================================================
+Phase      Length                 Action
+=========  =====================  ==========================================================
+reset      8 SAR clocks           integrator shorted with the OTA in unity gain, step domain
+                                  cleared, CDAC top plate tracking
+integrate  N steps and the        N transfers into ``Ci``, each step two tone cycles
+           synchronisers
+sample     4 SAR clocks           top plate tracks ``vout`` for 3 clocks with bits 5 and 3
+                                  high, then opens
+convert    10 SAR clocks          one bit a clock from the MSB down, the comparator deciding
+                                  in the low half of each clock
+=========  =====================  ==========================================================
+
+One more clock opens each conversion and one closes it, and one clock arms
+the step domain after reset. The SAR truncates, so a raw code lies 0 to
+1 LSB below its input.
+
+3.2 Clock domains and time-out
+------------------------------
+
+The logic has two clock domains. The SAR domain runs on ``clk_sar``. The
+step counter runs on ``step_clk``, which the phase generator raises as each
+transfer cycle begins, once every two tone cycles. The arm signal crosses
+into the step domain and the done signal crosses back, each through two
+flip-flops, and arm rises only after done reads low. The SAR domain clears
+the step domain and the phase generator's enable latch asynchronously while
+``rst_n`` is low, during every reset phase and after a time-out. The clear
+is released through two flip-flops on ``step_clk``.
+
+Every wait on the step domain ends after 64 SAR clocks (2.56 us at 25 MHz).
+Without a tone there is no ``step_clk``, so the conversion ends with
+``code`` at 0 and ``no_tone`` high, and the next conversion starts clean
+when the tone returns. At N = 8 the integrate wait stays inside the time-out
+for any tone above about 9 MHz. The logic bench that exercises a stopped
+tone is not built yet.
+
+3.3 Output word
+---------------
+
+The output ``code[11:0]`` is in quarter LSB. Outside offset mode it is the
+raw code times four less ``offset_code``, clipped at 0. In offset mode it is
+the raw code times four, pedestal included. The amplitude at ``vin`` is
+``code / 4 * vref / 1024``. ``code`` and ``no_tone`` change on the rising
+edge of ``clk_sar`` that raises ``done``, and hold until the next conversion
+ends.
+
+3.4 Conversion time
+-------------------
+
+The mean conversion time with ``start`` held high is 27.5 SAR clocks plus
+N + 2.5 steps of two tone cycles. The SAR clocks are one opening, 8 reset,
+one arm, 2.5 on average for the done synchroniser, 4 sample, 10 convert and
+one closing. The done signal comes on the (N + 3)th ``step_clk`` edge after
+arm, and the first edge lags arm by half a step on average. The table below
+gives the conversion time at a 25 MHz SAR clock, computed by
+``conversion_time`` of the trim model from these counts.
+
+====  ==========  ==========
+N     15 MHz      20 MHz
+====  ==========  ==========
+1     1.567 us    1.450 us
+2     1.700 us    1.550 us
+4     1.967 us    1.750 us
+8     2.500 us    2.150 us
+====  ==========  ==========
+
+The gate-level power bench of the CI run of section 4 completed one
+conversion at N = 8 and 20 MHz in 2.09 us.
+
+4 Electrical characteristics
+============================
+
+Every figure in this section comes from the clean-clone CI run of
+2026-12-20 (the ``signoff run`` of both sign-off configurations, 62.6
+minutes of wall time on 8 cores) and from the bench named beside it. Every
+figure is a schematic figure, none comes from the model. Where the source
+is given as extracted, the integrator and its OTA are simulated from their
+extracted layout (capacitance only) and every other block from its xschem
+netlist with junction areas and estimated wire loads. A row's figure is its worst over
+the corners with the range over them.
+
+4.1 Operating conditions
+------------------------
+
+The macro is specified and run at the conditions below.
+
+==========================  ===================================================
+Parameter                   Value
+==========================  ===================================================
+supply ``vdd``              1.62 to 1.98 V
+temperature                 -40 to 125 C
+``vref``                    1.0 V
+``ibias``                   10 uA
+``clk_sar``                 25 MHz
+tone frequency              15 to 20 MHz
+tone amplitude at ``vin``   up to 0.55 V peak, run at 100, 300 and 500 mV
+N                           1, 2, 4 or 8
+supply power                0.84 mW at ``tt``, 20 MHz, 300 mV, N = 8 (CI,
+                            ``power``)
+==========================  ===================================================
+
+Every row runs at the four corners below unless it names fewer.
+
+===========  =======  =======  ========  ========  ========
+Corner       Process  vdd (V)  Temp (C)  Resistor  MIM
+===========  =======  =======  ========  ========  ========
+``tt``       tt       1.80     27        typical   typical
+``ss_cold``  ss       1.62     -40       high      high
+``ss_hot``   ss       1.62     125       high      high
+``ff_cold``  ff       1.98     -40       low       low
+===========  =======  =======  ========  ========  ========
+
+4.2 Specification rows
+----------------------
+
+The rows of the specification measured in the CI run are listed below. The
+rows of the channel model (``model_agreement``, ``single_trim_27c``,
+``mismatch_yield``, ``adc_enob``) and of the control logic's bench and flow
+were not measured by that run and are not listed.
+
+=================================  ==========  =========================  ==================  ====================  ==========  =======
+Row                                Limit       Figure (range)             Corner              Bench                 Source      Status
+=================================  ==========  =========================  ==================  ====================  ==========  =======
+``code_typical``                   max 1 %     0.64 %                     ``tt``, 300 mV,     ``channel``           extracted   met
+                                                                          17.5 MHz
+``code_100mv_20mhz``               max 3 %     2.61 % (0.91 to 2.61)      ``ss_cold``         ``channel``           extracted   met
+``code_500mv_15mhz``               max 3 %     1.12 % (0.14 to 1.12)      ``ss_hot``          ``channel``           extracted   met
+``untrimmed_100mv_20mhz``          printed     19.9 % (0.98 to 19.9)      ``ss_cold``         ``channel``           extracted   printed
+``untrimmed_500mv_15mhz``          printed     1.72 % (0.14 to 1.72)      ``ff_cold``         ``channel``           extracted   printed
+``integrator_settling``            max 30 ns   29.34 ns (12.17 to 29.34)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
+``integrator_settling_extracted``  max 30 ns   29.33 ns (12.16 to 29.33)  ``ss_hot``, N = 1   ``integrator_step``   extracted   open
+                                                                                              of the integrator
+                                                                                              configuration
+``sampling_edge``                  max 1 ns    0.53 ns (0.35 to 0.53)     ``tt``, 15 MHz      ``edge``              extracted   met
+``comparator_noise``               max 0.4 mV  0.26 mV (0.15 to 0.26)     ``ss_hot``          ``comparator_noise``  schematic,  met
+                                                                                                                    ``.noise``
+``supply_power``                   max 6 mW    0.84 mW                    ``tt``, 20 MHz      ``power``             extracted,  met
+                                                                                                                    logic as
+                                                                                                                    kit gates
+``ota_stability``                  min 60 deg  63.5 deg (63.5 to 74.0)    ``ff_cold``, N = 8  ``ota_loop``          schematic   met
+``gain_stage_stability``           min 60 deg  73.4 deg (73.4 to 87.6)    ``ss_cold``         ``gain_loop``         schematic   met
+``startup``                        max 20 us   7.83 us (4.33 to 7.83)     ``ss_hot``          ``startup``           extracted   met
+=================================  ==========  =========================  ==================  ====================  ==========  =======
+
+The channel rows run at N = 8. ``integrator_settling`` loads the extracted
+integrator with the CDAC's schematic. The same run in the integrator's own
+configuration stays open because signoff holds its row until the CDAC, the
+bench's load, is drawn. ``comparator_noise`` and the integrator's hold noise
+are ``.noise`` estimates, because ngspice has no periodic noise analysis and
+its devices are silent in a transient. ``ota_stability`` runs the OTA's
+schematic without wire loads at N = 1 and 8. ``supply_power`` is the mean
+over one conversion from a settled state, with the control logic as kit
+gates (0.462 mA from ``vdd`` at 1.8 V, ``ibias`` included, and 5.1 uA from
+``vref``).
+
+The plot below is the step of ``integrator_settling`` at its worst corner,
+``ss_hot``, drawn from that run's waveform of the extracted integrator by
+``make datasheet-plots`` (``DATASHEET_RUN`` names the run's folder and
+``DATASHEET_LABEL`` the run). The transfer starts at 161 ns, and ``vout`` stays
+within 0.1% of its 0.536 V step from 29.34 ns later.
+
+.. figure:: integrator_settling.png
+   :width: 100%
+
+   Integrator step at N = 1, ``ss_hot``, extracted layout, clean-clone CI
+   run of 2026-12-20.
+
+4.3 Channel at each corner
+--------------------------
+
+The signed errors of the channel rows at each corner are given below, in
+percent of the ideal code from the amplitude measured at ``vin``. The
+channel bench trims at its own corner and frequency (section 5.3). Untrimmed
+means delay code 16 and an offset code of 160, the nominal pedestal.
+
+===========  ====  =====  =========  =======  ====  =====  =========  =======
+\            100 mV at 20 MHz                 500 mV at 15 MHz
+-----------  -------------------------------  -------------------------------
+Corner       Code  vin    Untrimmed  Trimmed  Code  vin    Untrimmed  Trimmed
+===========  ====  =====  =========  =======  ====  =====  =========  =======
+``tt``       11    -0.39  -0.98      +0.98    19    -0.01  +0.40      +0.59
+``ss_cold``  6     -1.23  -19.91     -2.61    14    -0.34  -0.24      -0.14
+``ss_hot``   7     -0.92  -12.28     -2.42    15    -0.25  -0.14      -1.12
+``ff_cold``  14    +0.03  +3.49      -0.91    22    +0.16  -1.72      +1.11
+===========  ====  =====  =========  =======  ====  =====  =========  =======
+
+Code is the delay code chosen, and vin is the amplitude at ``vin`` against
+the tank's nominal peak, in percent. At ``tt`` the 300 mV, 17.5 MHz row
+trimmed to code 14 and read +0.64% (+1.54% untrimmed), with ``vin`` 0.03%
+above its nominal peak. The offset codes stored by the bench were 170 to 178
+quarter LSB over the corners.
+
+4.4 Project rows
+----------------
+
+The project's own rows, which follow from the design review, are listed
+below. Every row but the ``x_offset`` rows and ``phi2_count`` is a stretch
+row, which is printed and gates nothing.
+
+==============================  ===========  =========================  ============  ====================  ==========  =======
+Row                             Limit        Figure (range)             Corner        Bench                 Source      Status
+==============================  ===========  =========================  ============  ====================  ==========  =======
+``x_offset_100mv``              max 2 mV     2.40 mV (1.01 to 2.40)     ``ff_cold``   ``channel``           extracted   missed
+``x_offset_500mv``              max 2 mV     3.04 mV (2.30 to 3.04)     ``ss_cold``   ``channel``           extracted   missed
+``x_offset_edge``               max 2 mV     8.13 mV (0.04 to 8.13)     ``ss_cold``,  ``edge``              extracted   missed
+                                                                        20 MHz
+``phi2_count``                  max 0        0                          all, N = 8    ``channel``           extracted   met
+``cdac_slope``                  printed      1.50 % (0.78 to 1.50)      ``ff_cold``   ``cdac_transfer``     schematic   printed
+``cdac_dnl``                    max 0.5 LSB  0.14 LSB (0.03 to 0.14)    ``ff_cold``,  ``cdac_mismatch``     schematic   met
+                                                                        20 seeds
+``squarer_spread``              printed      0.97 ns (0.12 to 0.97)     ``ss_cold``,  ``edge``              schematic   printed
+                                                                        20 MHz
+``integrator_hold_noise_n1``    printed      0.088 mV (0.067 to 0.088)  ``ss_hot``    ``integrator_noise``  extracted,  printed
+                                                                                                            ``.noise``
+``integrator_hold_noise_n8``    printed      0.085 mV (0.065 to 0.085)  ``ss_hot``    ``integrator_noise``  extracted,  printed
+                                                                                                            ``.noise``
+``delay_d0``                    printed      4.87 to 5.58 ns            all           ``delayline``         schematic   printed
+``delay_d31``                   printed      20.59 to 24.77 ns          all           ``delayline``         schematic   printed
+``delay_lsb``                   printed      0.507 to 0.619 ns          all           ``delayline``         schematic   printed
+``delay_rise_fall``             printed      0.085 ns (0.029 to 0.085)  ``ff_cold``   ``delayline``         schematic   printed
+``delay_nonlinearity``          printed      0.027 ns (0.010 to 0.027)  ``ss_cold``   ``delayline``         schematic   printed
+``mismatch_trim_code``          printed      4 to 7                     ``ss_cold``,  ``mismatch``          extracted   printed
+                                                                        20 seeds
+``mismatch_edge_error``         printed      0.14 to 0.70 ns            ``ss_cold``,  ``mismatch``          extracted   printed
+                                                                        20 seeds
+``mismatch_integrator_gain``    printed      +1.54 to +2.44 %           ``ss_cold``,  ``mismatch``          extracted   printed
+                                                                        20 seeds
+``mismatch_integrator_offset``  printed      -20.4 to +25.7 mV          ``ss_cold``,  ``mismatch``          extracted   printed
+                                             (sd 13.6)                  20 seeds
+``mismatch_comparator_offset``  printed      -36.7 to +29.7 mV          ``ss_cold``,  ``mismatch``          extracted   printed
+                                             (sd 14.5)                  20 seeds
+==============================  ===========  =========================  ============  ====================  ==========  =======
+
+The ``x_offset`` rows read the mean of v(X) - ``vref`` before integration on
+the channel bench, and with the samplers dumping over the last two periods
+of a 2 us run on the edge bench. ``mismatch_integrator_gain`` is taken
+against the drawn ``Cs/Ci`` and is set into the end-to-end gain.
+
+5 Trim procedure
+================
+
+5.1 Delay code
+--------------
+
+A tester trims every part at the sensor's own frequency with N = 8. It steps
+``trim[4:0]`` from 0 to 31, discards the first result after each change of
+code and averages the next four conversions. The codes whose mean lies
+within 1 LSB of the largest mean share the largest output, and adjacent
+sharing codes form runs. Only a run that holds a code at the largest mean
+counts. The longest such run is kept, and between two of equal length the
+one at the lower codes, because the high end of the line can pass half a
+tone period, where the peak pulse ends on the fall of the square wave. The
+code in the middle of the run is stored, and an even run keeps the lower of
+its two middle codes, since the delay is concave in the code.
+
+5.2 Offset code
+---------------
+
+The tester then stops the tone, sets ``offset_mode`` with ``clk_off``
+running at the sensor frequency, and waits 2 us for the Q = 10 tank to ring
+down (a 0.55 V ring falls below 0.1 mV). It discards the first result and
+stores the mean of the next 16 conversions in quarter LSB, rounded half up
+and clipped to 0 to 4095, as ``offset_code``. No half-LSB correction is
+added, because the signal conversions truncate like the offset conversions
+and the two biases cancel. The offset depends on N, because the charge
+injection of the integrator's reset is divided by N, so one offset code is
+captured and stored for each ``nsel`` setting in use. The delay code found
+at N = 8 is used at every N.
+
+With the conversion times of section 3.4, the delay steps take 160
+conversions at N = 8 (400 us at 15 MHz, 344 us at 20 MHz), and each offset
+capture takes the 2 us wait and 17 conversions at its own N (under 45 us).
+The trim model implements this procedure against any converter, and its
+unit tests run it on known plateaus of the delay code and on a ringing
+tank.
+
+5.3 Trim in the channel bench
+-----------------------------
+
+The transistor rows of section 4 were not trimmed by this procedure, which
+would cost too many whole-channel conversions. The channel bench finds the
+delay code on the squarer, delay line and phase generator alone at its own
+corner and frequency. It runs transients at a first pair of codes at the
+ends of the usable range, at a second pair that brackets the need, and at
+the code chosen as a check. It runs one offset conversion with the tone
+off, takes the offset with its fraction from the top plate's residue, and
+stores it less half an LSB, which is the value that the tester's noisy
+average of truncated codes converges to. The error of one trim made at
+27 C and used at other temperatures has not been measured.
+
+6 Input of vin
+==============
+
+The samplers run whenever a tone or ``clk_off`` is present, so the tank sees
+a constant load at ``vin`` in every phase of a conversion. The input is a
+capacitance of 0.55 pF in parallel with a conductance of 24.5 uS at 15 MHz
+that rises 2.1 uS per MHz, mostly the samplers' own. These figures were read
+from the settled ``vin`` of edge and channel bench runs at 15 and 20 MHz
+made before the CI run, and every bench tunes its tank with them. The table
+below sets them against a Q = 10 tank on 1 uH, as in the benches.
+
+=========  ==========  ============  ============  ==========  ==========  ============
+Tone       Input G     Equivalent R  Tank C        Tank G      G share     Loaded Q
+=========  ==========  ============  ============  ==========  ==========  ============
+15 MHz     24.5 uS     40.8 kOhm     112.6 pF      1061 uS     2.3 %       9.77
+17.5 MHz   29.8 uS     33.6 kOhm     82.7 pF       910 uS      3.3 %       9.68
+20 MHz     35.0 uS     28.6 kOhm     63.3 pF       796 uS      4.4 %       9.58
+=========  ==========  ============  ============  ==========  ==========  ============
+
+The tank's capacitor must be made 0.55 pF smaller than ``1 / (w^2 L)``,
+otherwise the loaded tank resonates 0.24% (37 kHz) low at 15 MHz and 0.43%
+(87 kHz) low at 20 MHz. The drive for a given peak rises by the conductance
+share. The reading is the amplitude at ``vin`` with this load in place, so
+the load is part of the tank's steady state and not an error of the
+conversion.
+
+In the CI run, the tank tuned this way held ``vin`` within 0.35% of its
+nominal peak at 300 and 500 mV at every corner. At 100 mV and 20 MHz
+``vin`` sat 0.39% low at ``tt``, 0.92% low at ``ss_hot`` and 1.23% low at
+``ss_cold``, as if the input conductance there were about 10 uS higher. The
+channel rows take their error against the measured amplitude, so this does
+not enter them, but ``ss_cold`` is over the 1% that the benches allow
+between ``vin`` and the nominal peak (section 7).
+
+7 Unmet and out-of-reach rows
+=============================
+
+The items below are unmet in the CI run of section 4, or are figures of the
+design that fall outside a target of the plan. Each stands in the pending
+list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Best figure
+     - Standing
+   * - ``x_offset_100mv``, ``x_offset_500mv``, ``x_offset_edge``
+     - 2.40 mV at ``ff_cold``, 3.04 mV at ``ss_cold``, 8.13 mV at
+       ``ss_cold`` and 20 MHz, against 2 mV. The edge bench is within
+       0.8 mV at the other corners.
+     - Missed after three recorded attempts: NMOS dummies, a larger ``Chp``
+       with a smaller ``Rhp``, and the balance samplers (Munas design
+       failure notes, sections 4.6 and 4.8). An offset ``d`` of X enters the
+       peak-to-trough difference as about 0.055 ``d``, so 3 mV is under
+       0.1% of reading at 100 mV. The channel rows are met with these
+       offsets in place.
+   * - Channel cost
+     - 1293 to 1931 s of wall time a whole-channel run, 1823 and 1931 s at
+       ``ff_cold``.
+     - Over the 30 minutes a run that the plan allows. The channel bench's
+       time-out is 60 minutes until the cost is mended.
+   * - Settling margin
+     - 29.34 ns at ``ss_hot`` against 30 ns.
+     - Met with 0.66 ns to spare. Wider X-side sampling gates, which would
+       mend the slow-corner loss, take it to 30.05 ns.
+   * - Slow-corner loss
+     - 100 mV at 20 MHz reads -2.61% at ``ss_cold`` against +0.98% at
+       ``tt``.
+     - The X-side gates track slowly at ``ss_cold``. The spread of 3.6% is
+       wider than the plan's 0.8% gain-spread line. The ``Ci`` fraction
+       centres the corners, so the row is met at both ends.
+   * - ``integrator_settling_extracted``
+     - 29.33 ns at ``ss_hot``.
+     - Open while the CDAC, the bench's load, is not drawn.
+   * - Tank load
+     - ``vin`` 1.23% below the nominal peak at ``ss_cold``, 100 mV and
+       20 MHz.
+     - Over the 1% between ``vin`` and the nominal peak (section 6).
+   * - Squarer delay over amplitude
+     - 0.97 ns from 100 to 500 mV at ``ss_cold`` and 20 MHz.
+     - Over the plan's 0.5 ns at the ``ss`` corners and at ``ff_cold``
+       (0.95 ns at 15 MHz, 0.50 ns at 17.5 MHz). A tester trims at one
+       amplitude, and at 20 MHz each nanosecond of this spread costs about
+       0.8% of reading at the other amplitudes (Munas design review record,
+       DR-13).
+   * - Peak and trough edge split
+     - ``sampling_edge`` 0.95 ns at the crossed corner ``fs_hot_highv`` and
+       15 MHz.
+     - The high time of ``sq`` falls 0.09 to 1.38 ns short of half a period
+       at 15 MHz over the crossed corners (Munas crossed corners, section 2,
+       schematic runs made before the integrator was drawn). Centring it
+       needs a replica bias in the squarer.
+   * - Comparator offset against the pedestal
+     - sd 14.5 mV, worst -36.7 mV over 20 seeds at ``ss_cold``.
+     - Nearly uses up the 40-LSB pedestal (about 39 mV), so an offset
+       conversion may clip at 0. Not checked on the channel.
+   * - OTA margin at the resistor corner
+     - 60.7 deg at the crossed corner ``ss_cold_rclow``, N = 8.
+     - 0.7 deg inside the limit. The extracted OTA's margin is not run,
+       and the loop bench's ``Ci`` is one square about 0.4% above the built
+       unit.
+   * - Integrator hold noise
+     - 0.067 to 0.088 mV rms at N = 1 (``.noise`` estimate).
+     - Not yet in the conversion noise budget.
+   * - Offset at N = 1
+     - Not run.
+     - The offset is captured at the N in use, and 100 mV at N = 1 on
+       transistors has not been run.
