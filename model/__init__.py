@@ -1,0 +1,1 @@
+# Munas channel model
