@@ -6,6 +6,8 @@ import math
 import numpy as np
 import pytest
 
+import adc_model as bench
+import munas_sim as sim
 from model import adc
 
 NOMINAL = adc.Cdac.nominal()
@@ -176,3 +178,69 @@ def test_sampled_noise_enters():
 def test_enob_needs_a_generator():
     with pytest.raises(ValueError):
         adc.enob(NOMINAL, 0.0, None)
+
+
+# ----------------------------------------------------------------------------
+# bench measures
+# ----------------------------------------------------------------------------
+def cdac_printout(**changes):
+    figures = {f"bit{bit}_error_pct": 0.0 for bit in range(10)}
+    figures.update({"dnl_max_lsb": 0.1, "inl_max_lsb": 0.05, "ctop_units": 6.4})
+    figures.update(changes)
+    return {name: value for name, value in figures.items() if value is not None}
+
+
+def test_bench_reads_the_cdac():
+    cdac = bench.cdac_array(cdac_printout(bit8_error_pct=-42.8, bit0_error_pct=1.0), 1.0)
+    assert cdac.weights[8] == pytest.approx(256 * 0.572)
+    assert cdac.weights[0] == pytest.approx(1.01)
+    assert cdac.weights[9] == 512
+    assert cdac.lsb() == pytest.approx(1.0 / 1030.4)
+
+
+@pytest.mark.parametrize("changes", [{"bit3_error_pct": None}, {"ctop_units": None},
+                                     {"bit9_error_pct": float("nan")},
+                                     {"bit9_error_pct": 120.0}, {"ctop_units": -1.0}])
+def test_bench_refuses_a_broken_cdac_read(changes):
+    with pytest.raises(sim.SimulationError):
+        bench.cdac_array(cdac_printout(**changes), 1.0)
+
+
+def test_bench_switches_off_mismatch():
+    header = "* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=3\n"
+    changed = bench.corner_header(header)
+    assert ".param MC_MM_SWITCH=0\n" in changed
+    assert ".param MC_PR_SWITCH=0\n.option seed=3" in changed
+    with pytest.raises(sim.SimulationError):
+        bench.corner_header("* tt\n.option seed=3\n")
+    with pytest.raises(sim.SimulationError):
+        bench.corner_header(header + ".param MC_MM_SWITCH=1\n")
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -1.0, float("nan")])
+def test_bench_refuses_a_missing_figure(value):
+    figures = {} if value is None else {"top_capacitance_pf": value}
+    with pytest.raises(sim.SimulationError):
+        bench.positive(figures, "top_capacitance_pf")
+
+
+def test_bench_converter_figures():
+    cdac = adc.Cdac.nominal()
+    noise_mv = 0.25 * cdac.lsb() * 1e3
+    figures = bench.converter_figures(cdac, noise_mv, 1.0, 27.0, seed=5)
+    assert figures["noise_lsb_rms"] == pytest.approx(0.25)
+    assert figures["ktc_mv_rms"] == pytest.approx(0.06437, rel=1e-3)
+    assert figures["dnl_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    sampled = figures["ktc_mv_rms"] * 1e-3 / cdac.lsb()
+    expected = enob_from_rms(math.sqrt(1 / 12 + 0.25 ** 2 + sampled ** 2))
+    assert figures["enob_bits"] == pytest.approx(expected, abs=0.05)
+    assert figures["enob_static_bits"] == pytest.approx(10.0, abs=0.02)
+
+
+def test_bench_puts_cells_after_the_title():
+    env = {"header": "h.spice", "netlist": "n.spice"}
+    deck = bench.with_cells("* title\nR1 a 0 1k\n.end", env, [".include kit.spice"])
+    assert deck.splitlines()[:5] == ["* title", ".include h.spice", ".include n.spice",
+                                     ".include kit.spice", "R1 a 0 1k"]
+    with pytest.raises(sim.SimulationError):
+        bench.with_cells("", env)
