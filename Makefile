@@ -13,7 +13,8 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check crossed-corners
+.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check crossed-corners \
+        logic-bench logic-flow
 
 all: netlists layout logic gates
 
@@ -54,6 +55,14 @@ logic: build/rtl/munas_ctrl_cosim.vvp
 build/rtl/munas_ctrl_cosim.vvp: rtl/munas_ctrl.sv benches/munas_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s munas_ctrl_cosim $^
+
+# Icarus benches and the OpenROAD flow of the control logic
+logic-bench:
+	$(PYTHON) benches/logic.py bench
+	$(PYTHON) benches/logic.py reset
+
+logic-flow:
+	$(PYTHON) flow/logic_flow.py
 
 # ----------------------------------------------------------------------------
 # Control logic as kit gates for the power bench (Yosys)
