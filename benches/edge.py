@@ -59,17 +59,5 @@ def run(env, folder):
     return figures
 
 
-def main():
-    env = sim.bench_environment()
-    if env["fsig"] is None or env["vpk"] is None:
-        raise sim.SimulationError("the edge bench needs SIGNOFF_FSIG and SIGNOFF_VPK")
-    for name, value in run(env, env["dir"]).items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationError, ValueError, OSError) as error:
-        print(f"edge bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.bench_main("edge", run, ("fsig", "vpk"))

@@ -34,8 +34,12 @@ def static_source(name, node, volts):
             f"xb{name} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
 
 
-def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP):
-    """One deck that runs a transient for every delay code in CODES."""
+def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offset_run=False):
+    """One deck that runs a transient for every delay code in CODES. With
+    RELEASE (s) the integrator leaves reset then and integrates every step
+    into eight units of Ci, and vout and phi2 are written too. OFFSET_RUN
+    adds a transient in offset mode with the tank silent and clk_off at
+    FSIG, whose file ends in _offset."""
     period = 1.0 / fsig
     if tstop is None:
         tstop = (PERIODS_SETTLE + PERIODS_MEASURE + 0.5) * period
@@ -55,13 +59,16 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP):
              f"vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd})",
              "xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
              static_source("off", "offset_mode", 0),
-             static_source("clkoff", "clk_off", 0),
-             static_source("en", "int_en", 0),
-             static_source("clr", "en_clr", vdd),
-             static_source("rstint", "rst_int", vdd),
-             static_source("n2", "n2", 0),
-             static_source("n4", "n4", 0),
-             static_source("n8", "n8", 0)]
+             static_source("clkoff", "clk_off", "pulse(0 0 0 100p 100p 1n 2n)" if offset_run else 0),
+             static_source("en", "int_en", 0 if release is None else vdd),
+             static_source("n2", "n2", 0 if release is None else vdd),
+             static_source("n4", "n4", 0 if release is None else vdd),
+             static_source("n8", "n8", 0 if release is None else vdd)]
+    if release is None:
+        lines += [static_source("clr", "en_clr", vdd), static_source("rstint", "rst_int", vdd)]
+    else:
+        step = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 200e-12:.6g} 0)"
+        lines += [static_source("clr", "en_clr", step), static_source("rstint", "rst_int", step)]
     for bit in range(5):
         lines.append(static_source(f"trim{bit}", f"trim{bit}", 0))
     lines += ["",
@@ -74,15 +81,27 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP):
               "",
               ".control",
               "set num_threads=1",
-              "save v(vin) v(sq) v(dl) v(sbp) v(sbn) v(sxp) v(sxn) v(xint.x) v(vref)"]
+              "save v(vin) v(sq) v(dl) v(sbp) v(sbn) v(sxp) v(sxn) v(xint.x) v(vref)"
+              + ("" if release is None else " v(vout) v(phi2)")]
     for code in codes:
         for bit in range(5):
             level = vdd if (code >> bit) & 1 else 0
             lines.append(f"alter vtrim{bit} dc={level}")
         lines.append(f"tran {tstep} {tstop:.6g}")
         lines.append(f"wrdata frontend_{tag}_{code}.txt v(vin) v(sq) v(dl) v(sbp) v(sbn) "
-                     "v(sxp) v(sxn) v(xint.x) v(vref)")
+                     "v(sxp) v(sxn) v(xint.x) v(vref)" + ("" if release is None else " v(vout) v(phi2)"))
         lines.append("destroy all")
+    if offset_run:
+        # Only control lines change, so a mismatch sample keeps its devices.
+        width = 0.5 * period - 100e-12
+        lines += [f"alter voff dc={vdd}",
+                  f"alter @vclkoff[pulse] = [ 0 {vdd} 0 100p 100p {width:.6g} {period:.6g} ]",
+                  f"alter @i.xtank.idrive[sin] = [ 0 0 {fsig:.6g} 0 0 0 ]",
+                  "alter @i.xtank.iex[pwl] = [ 0 0 1p 0 ]",
+                  f"tran {tstep} {tstop:.6g}",
+                  f"wrdata frontend_{tag}_offset.txt v(vin) v(sq) v(dl) v(sbp) v(sbn) "
+                  "v(sxp) v(sxn) v(xint.x) v(vref) v(vout) v(phi2)",
+                  "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -101,22 +120,15 @@ def edge_errors(time, waves, fsig, vdd):
     falls = sim.crossings(time, waves["vin"], level, -1)
 
     def errors(bottom, top, opening, closing):
-        bottom_falls = sim.crossings(time, waves[bottom], vdd / 2, -1)
-        pulse_starts = sim.crossings(time, waves[top], vdd / 2, +1)
-        pulse_ends = sim.crossings(time, waves[top], vdd / 2, -1)
         result = []
-        for begin in pulse_starts[pulse_starts > start]:
-            ends = pulse_ends[pulse_ends > begin]
-            if ends.size == 0:
-                continue
-            samples = bottom_falls[(bottom_falls > ends[0] - 2e-9) & (bottom_falls <= ends[0])]
+        for begin, sample in pulse_samples(time, waves, bottom, top, vdd, start):
             before = opening[opening < begin]
-            if samples.size == 0 or before.size == 0:
+            if before.size == 0:
                 continue
             after = closing[closing > before[-1]]
             if after.size == 0:
                 continue
-            result.append(samples[-1] - 0.5 * (before[-1] + after[0]))
+            result.append(sample - 0.5 * (before[-1] + after[0]))
         return np.array(result)
 
     peak_errors = errors("sbp", "sxp", rises, falls)
@@ -124,6 +136,45 @@ def edge_errors(time, waves, fsig, vdd):
     if peak_errors.size == 0 or trough_errors.size == 0:
         return None
     return float(np.mean(peak_errors)), float(np.mean(trough_errors))
+
+
+def pulse_samples(time, waves, bottom, top, vdd, start):
+    """(start of the X-side pulse, sample instant) of every sampling pulse
+    after START: the sample is the last fall of the vref-side drive BOTTOM
+    within 2 ns before the X-side drive TOP ends the pulse."""
+    bottom_falls = sim.crossings(time, waves[bottom], vdd / 2, -1)
+    pulse_starts = sim.crossings(time, waves[top], vdd / 2, +1)
+    pulse_ends = sim.crossings(time, waves[top], vdd / 2, -1)
+    found = []
+    for begin in pulse_starts[pulse_starts > start]:
+        ends = pulse_ends[pulse_ends > begin]
+        if ends.size == 0:
+            continue
+        samples = bottom_falls[(bottom_falls > ends[0] - 2e-9) & (bottom_falls <= ends[0])]
+        if samples.size:
+            found.append((begin, samples[-1]))
+    return found
+
+
+def sample_instants(time, waves, fsig, vdd):
+    """Peak and trough sample instants over the measured periods."""
+    start = PERIODS_SETTLE / fsig
+    return tuple(np.array([sample for _, sample in pulse_samples(time, waves, bottom, top, vdd, start)])
+                 for bottom, top in (("sbp", "sxp"), ("sbn", "sxn")))
+
+
+def held_difference(time, waves, fsig, vdd):
+    """Mean X at the peak samples less mean X at the trough samples (V), and
+    the vin amplitude over the same periods, or None without samples."""
+    peaks, troughs = sample_instants(time, waves, fsig, vdd)
+    if peaks.size == 0 or troughs.size == 0:
+        return None
+    difference = float(np.mean(np.interp(peaks, time, waves["x"]))
+                       - np.mean(np.interp(troughs, time, waves["x"])))
+    start = PERIODS_SETTLE / fsig
+    periods = int(np.floor((time[-1] - start) * fsig + 1e-9))
+    amplitude = sim.tone_amplitude(time, waves["vin"], start, start + periods / fsig, fsig)
+    return difference, amplitude
 
 
 def line_delay(time, waves, fsig, vdd):
@@ -169,7 +220,9 @@ def sweep(env, fsig, vpk, folder, codes, tag):
         line = line_delay(time, waves, fsig, env["vdd"])
         usable = errors is not None and line < 0.5 / fsig
         end = time[-1] - 0.5 / fsig
+        held = held_difference(time, waves, fsig, env["vdd"]) if usable else None
         results[code] = {"peak": errors[0] if usable else None,
+                         "held": held,
                          "trough": errors[1] if usable else None,
                          "line": line,
                          "squarer": squarer_delay(time, waves, fsig, env["vdd"]),
@@ -191,6 +244,54 @@ def settled_x_offset(env, fsig, vpk, folder, code):
     if end < 0.99 * X_SETTLE:
         raise sim.SimulationError(f"settling run ended at {end:.3g} s")
     return sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end), cpu
+
+
+INTEGRATING_STEPS = 4
+
+
+def step_transfers(time, waves, fsig, vdd):
+    """Held X difference of the sample cycle before each transfer into the
+    OTA and the fall of vout over that transfer (V), from the first full
+    step after reset release. vout is read 3 ns before each transfer and
+    before the next one."""
+    peaks, troughs = sample_instants(time, waves, fsig, vdd)
+    transfers = sim.crossings(time, waves["phi2"], vdd / 2, +1)
+    differences, falls = [], []
+    for index in range(transfers.size - 1):
+        start, stop = transfers[index], transfers[index + 1]
+        peak = peaks[(peaks < start) & (peaks > start - 2.0 / fsig)]
+        trough = troughs[(troughs < start) & (troughs > start - 2.0 / fsig)]
+        if peak.size == 0 or trough.size == 0:
+            continue
+        differences.append(np.interp(peak[-1], time, waves["x"]) - np.interp(trough[-1], time, waves["x"]))
+        falls.append(np.interp(start - 3e-9, time, waves["vout"]) - np.interp(stop - 3e-9, time, waves["vout"]))
+    if len(falls) < 3:
+        raise sim.SimulationError(f"{len(falls)} whole integrating steps, at least 3 needed")
+    return np.array(differences), np.array(falls)
+
+
+def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS):
+    """Timing path and integrator at CODE with the integrator released after
+    the settling periods, integrating STEPS steps through the phase
+    generator's own phases, once on the tone and once in offset mode with
+    the tank silent. Returns the per-step X differences and vout falls on
+    the tone, the mean fall a step and vout - vref before the first
+    transfer in offset mode, and the CPU seconds."""
+    folder = Path(folder)
+    release = PERIODS_SETTLE / fsig
+    tstop = release + (2 * steps + 1.5) / fsig
+    text = deck(env, fsig, vpk, [code], "integrating", tstop=tstop, release=release,
+                offset_run=True)
+    _, cpu = sim.run_deck(text, folder, "frontend_integrating")
+    names = NAMES + ["vout", "phi2"]
+    time, waves = sim.read_wrdata(folder / f"frontend_integrating_{code}.txt", names)
+    differences, falls = step_transfers(time, waves, fsig, env["vdd"])
+    time, waves = sim.read_wrdata(folder / "frontend_integrating_offset.txt", names)
+    _, offset_falls = step_transfers(time, waves, fsig, env["vdd"])
+    first = sim.crossings(time, waves["phi2"], env["vdd"] / 2, +1)[0]
+    start = float(np.interp(first - 3e-9, time, waves["vout"] - waves["vref"]))
+    return {"differences": differences, "falls": falls, "offset_fall": float(np.mean(offset_falls)),
+            "offset_start": start}, cpu
 
 
 def squarer_delays(env, fsig, amplitudes, folder):

@@ -8,6 +8,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,22 @@ def bench_environment():
         value = os.environ.get("SIGNOFF_" + key, default)
         env[key.lower()] = None if value in (None, "") else float(value)
     return env
+
+
+def bench_main(label, run, needed=()):
+    """Run a command bench on the settings that signoff passes, print its
+    figures, and exit non-zero with the reason when it cannot finish."""
+    try:
+        env = bench_environment()
+        missing = [key for key in needed if env[key] is None]
+        if missing:
+            raise SimulationError(f"the {label} bench needs "
+                                  + " and ".join("SIGNOFF_" + key.upper() for key in missing))
+        for name, value in run(env, env["dir"]).items():
+            print(f"{name} = {value:.6g}")
+    except (SimulationError, ValueError, OSError) as error:
+        print(f"{label} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # ----------------------------------------------------------------------------
