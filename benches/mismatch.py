@@ -19,6 +19,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import comparator_noise  # noqa: E402
 import frontend  # noqa: E402
@@ -321,6 +322,68 @@ def edge_error(result):
     return max(abs(result["peak"]), abs(result["trough"]))
 
 
+# ----------------------------------------------------------------------------
+# Blocks combined in the channel model
+# ----------------------------------------------------------------------------
+MODEL_SEED = 1729
+READING_LIMIT_PCT = 3.0
+
+
+def combined(env, fsig, vpk, nsteps, folder, searched, figures):
+    """The sample's error after the tester's trim on the channel model. The
+    front end and integrator are this sample's, the CDAC, comparator and
+    noise are the corner's nominal runs, and the comparator's offset moves
+    by this sample's offset less the nominal one."""
+    import model_blocks as blocks
+    from model import channel as model
+
+    needed = ("comparator_offset_mv",)
+    if "results" not in searched or any(name not in figures for name in needed):
+        raise sim.SimulationError("a block run failed, so the model has nothing to combine")
+    front, more, _ = blocks.front_end(env, fsig, vpk, folder, searched["results"], searched["code"])
+    nominal = blocks.derived_header(env, folder, "nominal", mismatch_off=True)
+
+    # The integrator's gain and offset come from this sample's timing path
+    # integrating through its own phases, on the tone and in offset mode in
+    # one deck, so both see the same devices.
+    run, cpu = frontend.integrating_run(env, fsig, vpk, folder / "integrating", searched["code"])
+    noise_cmp, seconds = blocks.comparator_noise_rms(nominal, folder / "comparator_noise")
+    cpu += seconds
+    noise_out, seconds = blocks.hold_noise(nominal, nsteps, folder / "integrator_noise")
+    cpu += seconds
+    back, back_figures, seconds = blocks.back_end(nominal, folder / "back_end", noise=noise_cmp)
+    cpu += seconds
+    reference, seconds = comparator(nominal, folder / "comparator_nominal")
+    cpu += seconds
+    shift = (figures["comparator_offset_mv"] - reference["comparator_offset_mv"]) * 1e-3
+    channel = model.Channel(
+        front=front,
+        integrator=blocks.phased_integrator(front, run, nsteps, noise_out),
+        back=model.BackEnd(cdac=back.cdac, offset=back.offset + shift, noise=noise_cmp),
+        vref=env["vref"], temperature=env["temp"])
+
+    # tester's trim, noise drawn and noise off
+    rng = np.random.default_rng(MODEL_SEED)
+    trimmed, delay, offset = blocks.tester_trim(channel, vpk, rng)
+    reading = blocks.trimmed_reading(trimmed, offset.offset_code, vpk)
+    error = float(model.error_pct(reading, vpk, channel.vref))
+    quiet, _, quiet_offset = blocks.tester_trim(channel, vpk, None)
+    quiet_reading = blocks.trimmed_reading(quiet, quiet_offset.offset_code, vpk, noisy=False)
+    peak, trough = trimmed.front.edges()
+    return {"sample_gain": more["sample_gain"],
+            "integrator_gain_phased": channel.integrator.gain,
+            "integrator_offset_phased_mv": channel.integrator.offset_x * 1e3,
+            "ctop_units": back_figures["ctop_units"],
+            "back_end_offset_mv": (back.offset + shift) * 1e3,
+            "tester_code": delay.code,
+            "tester_offset_code": offset.offset_code,
+            "model_gain_error_pct": 100.0 * (model.channel_gain(channel) - 1.0),
+            "tester_edge_error_ns": max(abs(peak), abs(trough)) * 1e9,
+            "model_error_pct": error,
+            "model_error_noiseless_pct": float(model.error_pct(quiet_reading, vpk, channel.vref)),
+            "within": 1.0 if abs(error) <= READING_LIMIT_PCT else 0.0}, cpu
+
+
 def run(env, folder):
     """Figures of the three blocks, and the reason for each part that gave
     none. A part that fails leaves the others to run, so that one sample
@@ -329,8 +392,11 @@ def run(env, folder):
     folder = Path(folder)
     figures, failures, cpu = {}, [], 0.0
 
+    searched = {}
+
     def trim():
         results, code, seconds = frontend.search(env, fsig, vpk, folder / "trim")
+        searched.update(results=results, code=code)
         best = results[code]
         return {"trim_code": code,
                 "trim_codes_run": len(results),
@@ -340,7 +406,8 @@ def run(env, folder):
 
     parts = (("trim", trim),
              ("integrator", lambda: integrator(env, fsig, vpk, nsteps, folder / "integrator")),
-             ("comparator", lambda: comparator(env, folder / "comparator")))
+             ("comparator", lambda: comparator(env, folder / "comparator")),
+             ("model", lambda: combined(env, fsig, vpk, nsteps, folder / "model", searched, figures)))
     for name, part in parts:
         try:
             more, seconds = part()

@@ -253,7 +253,8 @@ def test_failed_trim_leaves_the_other_figures(monkeypatch, tmp_path):
     monkeypatch.setattr(bench, "integrator", lambda *args: ({"integrator_gain_error_pct": 2.9}, 10.0))
     monkeypatch.setattr(bench, "comparator", lambda *args: ({"comparator_offset_mv": 4.7}, 4.0))
     figures, failures = bench.run(ENV, tmp_path)
-    assert failures == ["trim: no sampling edge at code 0"]
+    assert failures == ["trim: no sampling edge at code 0",
+                        "model: a block run failed, so the model has nothing to combine"]
     assert "trim_code" not in figures and "edge_error_ns" not in figures
     assert figures["integrator_gain_error_pct"] == 2.9
     assert figures["comparator_offset_mv"] == 4.7
