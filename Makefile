@@ -126,10 +126,13 @@ crossed-corners: netlists layout
 DATASHEET_RUN   ?= build/signoff/munas
 DATASHEET_LABEL ?= signoff run in $(DATASHEET_RUN)
 SETTLING_WAVE   := $(DATASHEET_RUN)/spec/integrator_step/ss_hot_nsteps_1/integrator_step.txt
+MODEL_CURVES    = $(wildcard $(DATASHEET_RUN)/spec/model/*/model_curves.json)
 
 datasheet-plots:
 	$(PYTHON) tools/plot_datasheet.py settling --corner ss_hot --source "extracted layout" \
 	    --run "$(DATASHEET_LABEL)" --plot doc/integrator_settling.png $(SETTLING_WAVE)
+	$(PYTHON) tools/plot_datasheet.py curves --run "$(DATASHEET_LABEL)" --code-plot doc/model_code.png \
+	    --error-plot doc/model_error.png $(or $(MODEL_CURVES),$(DATASHEET_RUN)/spec/model/none)
 
 clean:
 	rm -rf build

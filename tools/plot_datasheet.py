@@ -199,35 +199,35 @@ def _title(text, source, run):
     return textwrap.fill(f"{text} ({source}, {run})", width=80)
 
 
-def plot_code(curves, path):
+def plot_curves(curves, path, key, label, title, run=None, ideal=False, limit=None):
+    """One line a corner of KEY against amplitude, with the ideal code or
+    the error limit drawn dashed."""
     figure, axes = _figure()
     first = curves[0]
-    axes.plot(first["amplitude_mv"], first["ideal_code"], "k--", linewidth=1, label="ideal")
+    if ideal:
+        axes.plot(first["amplitude_mv"], first["ideal_code"], "k--", linewidth=1, label="ideal")
     for item in curves:
-        axes.plot(item["amplitude_mv"], item["code"], marker=".", linewidth=1, label=item["corner"])
+        axes.plot(item["amplitude_mv"], item[key], marker=".", linewidth=1, label=item["corner"])
+    if limit is not None:
+        for value, name in ((limit, "limit"), (-limit, None)):
+            axes.axhline(value, color="grey", linestyle="--", linewidth=1, label=name)
     axes.set_xlabel("tone amplitude (mV peak)")
-    axes.set_ylabel("code after trim (LSB)")
-    axes.set_title(_title("Code against amplitude", first["source"], first["run"]), fontsize=10)
+    axes.set_ylabel(label)
+    axes.set_title(_title(title, first["source"], run or first["run"]), fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     _save(figure, path)
 
 
-def plot_error(curves, path):
-    figure, axes = _figure()
-    first = curves[0]
-    for item in curves:
-        axes.plot(item["amplitude_mv"], item["error_pct"], marker=".", linewidth=1, label=item["corner"])
-    for limit, label in ((ERROR_LIMIT, "limit"), (-ERROR_LIMIT, None)):
-        axes.axhline(limit, color="grey", linestyle="--", linewidth=1, label=label)
-    axes.set_xlabel("tone amplitude (mV peak)")
-    axes.set_ylabel("error after trim (% of reading)")
-    axes.set_title(_title("Error against amplitude", first["source"], first["run"]), fontsize=10)
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
-    figure.tight_layout()
-    _save(figure, path)
+def plot_code(curves, path, run=None):
+    plot_curves(curves, path, "code", "code after trim (LSB)", "Code against amplitude", run,
+                ideal=True)
+
+
+def plot_error(curves, path, run=None):
+    plot_curves(curves, path, "error_pct", "error after trim (% of reading)",
+                "Error against amplitude", run, limit=ERROR_LIMIT)
 
 
 def plot_settling(time, vout, corner, source, run, path):
@@ -263,6 +263,7 @@ def main(argv=None):
     curves = commands.add_parser("curves", help="code and error after trim at every corner")
     curves.add_argument("--code-plot", required=True, type=Path)
     curves.add_argument("--error-plot", required=True, type=Path)
+    curves.add_argument("--run", help="text naming the run, in place of the files' own")
     curves.add_argument("files", nargs="+", type=Path, help="model_curves.json, one a corner")
 
     settling = commands.add_parser("settling", help="integrator step waveform")
@@ -276,8 +277,10 @@ def main(argv=None):
     try:
         if arguments.command == "curves":
             curve_set = read_curve_set(arguments.files)
-            plot_code(curve_set, arguments.code_plot)
-            plot_error(curve_set, arguments.error_plot)
+            if arguments.run is not None and not arguments.run.strip():
+                raise DataError("run must not be empty")
+            plot_code(curve_set, arguments.code_plot, arguments.run)
+            plot_error(curve_set, arguments.error_plot, arguments.run)
         else:
             if not arguments.run.strip() or not arguments.corner.strip():
                 raise DataError("corner and run must not be empty")
