@@ -157,8 +157,9 @@ Every wait on the step domain ends after 64 SAR clocks (2.56 us at 25 MHz).
 Without a tone there is no ``step_clk``, so the conversion ends with
 ``code`` at 0 and ``no_tone`` high, and the next conversion starts clean
 when the tone returns. At N = 8 the integrate wait stays inside the time-out
-for any tone above about 9 MHz. The logic bench that exercises a stopped
-tone is not built yet.
+for any tone above about 9 MHz. The logic testbench stops the tone after 3
+of 8 steps and just after the done signal, holds it past the time-out and
+restarts it in reset and in integrate (section 4.6).
 
 3.3 Output word
 ---------------
@@ -411,8 +412,9 @@ ends of the usable range, at a second pair that brackets the need, and at
 the code chosen as a check. It runs one offset conversion with the tone
 off, takes the offset with its fraction from the top plate's residue, and
 stores it less half an LSB, which is the value that the tester's noisy
-average of truncated codes converges to. The error of one trim made at
-27 C and used at other temperatures has not been measured.
+average of truncated codes converges to. The procedure of sections 5.1 and
+5.2 runs on the channel model (section 4.5), which also gives the error of
+one trim made at 27 C and 1.8 V.
 
 6 Input of vin
 ==============
@@ -517,10 +519,3 @@ list with its best figure.
      - 0.7 deg inside the limit. The extracted OTA's margin is not run,
        and the loop bench's ``Ci`` is one square about 0.4% above the built
        unit.
-   * - Integrator hold noise
-     - 0.067 to 0.088 mV rms at N = 1 (``.noise`` estimate).
-     - Not yet in the conversion noise budget.
-   * - Offset at N = 1
-     - Not run.
-     - The offset is captured at the N in use, and 100 mV at N = 1 on
-       transistors has not been run.

@@ -413,6 +413,21 @@ by an inverter. The scratch decks named below drive the line and
    The bench now reads the ratio from the schematic netlist, and in the
    next CI run all 20 samples printed their integrator figures.
 
+5.10 Integrator gain read on driven phases
+   The first channel model took the integrator's per-step gain from the
+   mismatch bench's integrator steps, whose phases are driven by PWL
+   sources through kit buffers. Against one conversion on transistors at
+   300 mV and 17.5 MHz the model read 0.55% low at ``tt``, 1.13% at
+   ``ss_cold`` and 2.23% at ``ss_hot``, over the 1.5% of
+   ``model_agreement`` (``signoff sim signoff/munas.toml model`` at each
+   corner). The X differences that the samplers held in that conversion
+   matched the model's front end within 0.5%, but vout fell 1.7 to 4.1%
+   more a step than the driven steps gave for the same difference. The
+   timing path integrating through the phase generator's own phases at the
+   trimmed code gives 0.06701 a step at ``tt`` and 0.06626 at ``ss_hot``,
+   against 0.06693 and 0.06633 in the conversion. The model now takes the
+   gain from that run and only the offset from the driven steps.
+
 6 CDAC and comparator bench
 ===========================
 

@@ -59,7 +59,7 @@ The output `code[11:0]` carries the code in quarter LSBs: the raw code times fou
 
 ## 2 Set-up
 
-The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models and `ivlng`, xschem, Icarus Verilog, Yosys with `read_slang`, Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every check. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
+The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models and `ivlng`, xschem, Magic, Icarus Verilog, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with NumPy, SciPy, Matplotlib and pytest (`requirements.txt`), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every check. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure stands in `signoff/pending`.
 
 Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
@@ -68,6 +68,8 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 25 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
 
 The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (`make layout` writes `build/layout/munas_integrator.gds`, `make layout-plot` redraws `doc/munas_integrator_layout.png`). Every bench of `signoff/munas.toml` simulates the integrator from its extracted layout (capacitance only), and `signoff/integrator.toml` checks the layout itself (DRC, LVS, extraction, settling). Each block's shortest bench at the crossed corners runs with `make crossed-corners`, outside CI (`doc/crossed_corners.rst`).
+
+The channel model is `model/`, and its bench `model` runs the blocks at a corner, builds the model from them, runs the tester's trim procedure on it and sets its code against one conversion of the whole macro on transistors (`signoff sim signoff/munas.toml model --corner tt`, about 15 CPU minutes). The control logic's self-checking testbench and reset test run with `make logic-bench`, and its OpenROAD flow with `make logic-flow` (about 3 minutes on 2 cores). `make datasheet-plots` redraws the datasheet's plots from a sign-off run's folders.
 
 The check of ngspice's XSPICE time-step tolerance that the channel decks rely on is `make xtrtol-check`, which compares one conversion with and without `xtrtol = 7` at 100 mV and 20 MHz at `tt` and `ss_cold`.
 
@@ -87,9 +89,10 @@ The tree below holds every source. Generated netlists and reports go to `build/`
 | `layout/` | the Magic script that draws `munas_integrator` with its OTA, and the plot script |
 | `spice/` | `munas_analog`, `munas` (logic in `d_cosim`) and `munas_gl` (logic as kit gates) |
 | `rtl/` | `munas_ctrl.sv` |
-| `flow/` | the Yosys script that maps the logic to `sky130_fd_sc_hd` |
+| `model/` | the channel model (`channel.py`), the CDAC and comparator (`adc.py`) and the tester's trim procedure (`trim.py`), on NumPy and SciPy |
+| `flow/` | the Yosys script that maps the logic to `sky130_fd_sc_hd`, and the OpenROAD flow of `munas_ctrl` (`logic_flow.py`, settings in `munas_ctrl/`) |
 | `benches/` | ngspice decks, command benches and the shared tank |
-| `tools/` | the gate-netlist writer |
+| `tools/` | the gate-netlist writer and the datasheet's plot script |
 | `signoff/` | the locked limits, the configurations (`munas.toml`, and `integrator.toml` for the drawn integrator) and `pending` |
 | `tests/` | unit tests of the measures and the gate writer, test inputs in `cases/`, planted faults |
-| `doc/` | design review record, CPU budget, design failure notes, crossed-corner record, layout plot |
+| `doc/` | datasheet with its plots, design review record, CPU budget, design failure notes, crossed-corner record |
