@@ -25,7 +25,6 @@ from scipy.stats import norm
 from model import adc
 
 BOLTZMANN = 1.380649e-23
-PHI2_CODES = 1024
 OUTPUT_MAX = 4095
 
 
