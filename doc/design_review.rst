@@ -27,8 +27,9 @@ so and the item stands in ``signoff/pending``.
      - Pedestal from bits 5 and 3 held high while sampling, array kept at
        1024 units, gain set end to end with ``(1 + Ctop / 1024 Cu)``.
        ``Csp``, ``Csn`` and ``Chp`` share one MIM unit cell.
-     - ``cdac_transfer`` (stretch row ``cdac_slope``) at every corner, and
-       ``code_typical``. ``model_agreement`` comes with the model.
+     - ``cdac_transfer`` (stretch row ``cdac_slope``) at every corner,
+       ``code_typical``, and ``model_agreement`` (the channel model against
+       one transistor conversion at every corner).
    * - DR-2
      - The macro's load on the tank changed with the integrate phase, and the
        error was taken against the nominal ``vpk``.
@@ -37,8 +38,8 @@ so and the item stands in ``signoff/pending``.
        the charge to ``vref`` (``phi2d``). The error is taken against the
        amplitude at ``vin``.
      - ``channel`` prints ``vin_amplitude_mv`` and ``vin_vs_vpk_pct`` and
-       takes its error against the measured amplitude. The N = 1 against
-       N = 8 model run comes with the model.
+       takes its error against the measured amplitude. A run at N = 1
+       against N = 8 is not made.
    * - DR-3
      - A tank started with ``uic`` left X 0.1 V off ``vref``; -2.9% at
        100 mV.
@@ -64,8 +65,10 @@ so and the item stands in ``signoff/pending``.
        phase generator during ``rst_n``, every reset phase and every
        timeout; the clear is released through two flip-flops on
        ``step_clk``; ``arm`` rises only after ``int_done`` reads low.
-     - In ``rtl/munas_ctrl.sv``. The logic bench cases (stopped tone, restart)
-       come with the logic bench and stand in ``signoff/pending``.
+     - In ``rtl/munas_ctrl.sv``. ``logic_bench`` stops ``step_clk`` after 3
+       of 8 steps and just after ``int_done``, holds it past the time-out
+       and restarts it in reset and in integrate. ``logic_reset`` also runs
+       with ``step_clk`` stopped.
    * - DR-6
      - One conversion per delay code and one offset conversion left up to
        1.3 ns of edge error and 1.1 LSB of offset noise.
@@ -73,19 +76,28 @@ so and the item stands in ``signoff/pending``.
      - The tester procedure averages four conversions per code, keeps the
        middle of the plateau and stores the mean of 16 offset conversions in
        quarter LSBs.
-     - The procedure's model bench comes with the model and stands in
-       ``signoff/pending``. The channel bench trims on the front end.
+     - The ``model`` bench runs the procedure on the channel model with
+       the comparator noise at 300 mV and 17.5 MHz at every corner, and the
+       ``mismatch`` bench at 100 mV and 20 MHz for each sample. Both print
+       the edge error of the code kept (``tester_edge_error_ns``) beside the
+       delay-line bench's code. Unit tests of the trim procedure cover the
+       tie rule on plateaus stepped up and down. The channel bench trims on
+       the front end.
    * - DR-7
      - No noise line in the budget.
      - minor
      - Noise line at 2 sigma in the budget.
-     - ``comparator_noise`` at every corner; the model's noise draws come
-       with the model.
+     - ``comparator_noise`` at every corner. The channel model draws the
+       comparator, hold and sampler noise in every conversion, and the
+       mismatch bench prints each sample's error with the noise and without
+       it (``model_error_noiseless_pct``).
    * - DR-8
      - Offset captured 0.5 us after tone-off saw a 47 mV ring.
      - minor
      - Wait 2 us after tone-off, discard the first result.
-     - The model case of the procedure comes with the model. The channel
+     - A unit test of the trim procedure on a ringing tank: after the 2 us
+       wait the stored offset matches the silent tank, and 0.5 us after
+       tone-off without the discard it is 12 quarter codes off. The channel
        bench captures the offset on a silent tank.
    * - DR-9
      - With ``step_clk`` rising at a sample cycle only N - 1 transfers reached
@@ -93,8 +105,9 @@ so and the item stands in ``signoff/pending``.
      - minor
      - ``step_clk`` rises as each transfer cycle begins; the phase generator
        latches ``int_en`` and the counter counts on that edge.
-     - ``channel`` counts ``phi2`` pulses (row ``phi2_count``, N = 8). N = 1,
-       2 and 4 come with the logic bench.
+     - ``channel`` counts ``phi2`` pulses (row ``phi2_count``, N = 8).
+       ``logic_bench`` counts the transfers at N = 1, 2, 4 and 8 on its
+       model of the phase generator.
    * - DR-10
      - The shortest delay came within 0.3 ns of the need at ``ss_cold``.
      - minor
@@ -143,8 +156,10 @@ stands.
      - The channel bench captures the offset at the N of the conversion it
        corrects, which is the rule for the tester as well: one stored code
        for each ``nsel`` setting.
-     - Holds for the plan. The 100 mV, N = 1 run on transistors is not run
-       yet and stands in ``signoff/pending``.
+     - Holds for the plan. A unit test of the trim procedure at 100 mV and
+       N = 1 reads about 10% high with the offset captured at N = 8 and
+       within half an LSB with the one captured at N = 1. The 100 mV, N = 1
+       run on transistors is not made.
    * - R2-2
      - Transferring the peak means ``Csp``'s X-side plate lands on the
        virtual ground, so the junctions on that plate add ``Cp / 2 Cs`` to the
@@ -234,7 +249,7 @@ the test or run that covers it.
      - serious
      - The first whole conversion at ``tt`` set ``ci_frac``. Its code and
        gain error are in the channel's failure note.
-     - ``code_typical``. ``model_agreement`` comes with the model.
+     - ``code_typical`` and ``model_agreement``.
    * - DR-20
      - The OTA's sampled noise was missing from the noise budget.
      - minor
@@ -348,7 +363,9 @@ covers it.
        conversion may clip at code 0.
      - serious
      - Not fixed.
-     - Pending. The logic bench's clipped-code case comes with later work.
+     - Pending. ``logic_bench`` checks a code clipped at 0, and the
+       mismatch bench's model captures each sample's offset with its own
+       comparator offset.
    * - DR-32
      - The OTA's phase margin moves about 8 deg with the resistor corner,
        60.7 deg at ``ss_cold_rclow`` with N = 8.
