@@ -57,6 +57,11 @@ The table below gives the cost of each kind of run.
        comparator offset search
      - 205 to 233 CPU s a seed, 20 seeds
      - ``.ci/run`` on a clean clone
+   * - the same with the channel model's runs (integrating runs on the tone
+       and in offset mode, nominal CDAC transfer, comparator and noise)
+     - 432 to 533 CPU s a seed as the bench prints it, about 8 minutes of
+       wall time
+     - second ``.ci/run`` on a clean clone of 2026-12-20
    * - drawn integrator: DRC (KLayout and Magic), LVS, extraction,
        settling at four corners
      - DRC 18 s, LVS 5 s, extraction 5 s, settling 43 to 49 s a corner, the layout fault 6 s
@@ -70,6 +75,24 @@ The table below gives the cost of each kind of run.
    * - gate-level power bench, one conversion at 20 MHz
      - 768 s of wall time on a core of its own
      - ``.ci/run`` on a clean clone
+   * - model bench at 300 mV and 17.5 MHz: trim search, integrator steps,
+       integrating runs on the tone and in offset mode, CDAC transfer,
+       noise estimates, one conversion of the whole macro, and the same
+       blocks again at 27 C and 1.8 V away from ``tt``
+     - trim 188 to 236 s, integrator 229 to 257 s, conversion 346 to
+       506 s, the 27 C blocks 410 to 489 s; 890 to 1500 CPU s a corner
+       as the bench prints it
+     - ``signoff sim signoff/munas.toml model`` at each corner, and the
+       same figures in the second ``.ci/run`` of 2026-12-20
+   * - ``adc_model``, one mismatch sample: CDAC mismatch deck, top-plate AC
+       run, comparator noise
+     - 2.7 to 4.5 CPU s a sample, 80 samples
+     - ``signoff sim signoff/munas.toml adc_model --samples 20`` at each
+       corner
+   * - logic testbench, reset test and OpenROAD flow of ``munas_ctrl``
+     - under 1 s of Icarus each; the flow 2.9 minutes of wall time on 2
+       cores
+     - ``signoff sim signoff/munas.toml logic_bench logic_reset logic_flow``
 
 Two settings were each checked against a run without them before the
 benches relied on them. ``xtrtol = 7`` in the channel decks moved ``vout``
@@ -115,3 +138,10 @@ CI prints the wall time of the whole run and, from
 ``.ci/run`` on a clean clone on 2026-12-20 took 3753 s of wall time on 8 cores, for 32560 s of bench time in all. Its nine channel
 runs were the longest single runs, and the last of them starts only when a
 core frees, so the channel bench sets the wall time.
+
+The second ``.ci/run`` of that day, with the channel model, the ADC model,
+the logic benches and flow and two more planted faults, took 5379 s of wall
+time, for 48425 s of bench time. The four model runs (967 to 1623 s each)
+and the mismatch bench's model runs added most of it. CI is now three
+times the 30 minutes that the plan aims at, and the overrun stands in
+``signoff/pending`` with the channel's cost (row ``channel-cost``).

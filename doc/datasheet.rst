@@ -197,11 +197,14 @@ conversion at N = 8 and 20 MHz in 2.09 us.
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from the clean-clone CI run of
-2026-12-20 (the ``signoff run`` of both sign-off configurations, 62.6
-minutes of wall time on 8 cores) and from the bench named beside it. Every
-figure is a schematic figure, none comes from the model. Where the source
-is given as extracted, the integrator and its OTA are simulated from their
+Every figure in this section comes from the second clean-clone CI run of
+2026-12-20 (the ``signoff run`` of both sign-off configurations, 89.7
+minutes of wall time on 8 cores) and from the bench named beside it. The
+transistor figures of sections 4.2 to 4.4 are identical in the first CI run
+of that day (62.6 minutes), which ran the same circuits. The figures of
+sections 4.5 and 4.6 come from the channel model, built from block runs on
+transistors at each corner, and those of section 4.7 from RTL simulation
+and the OpenROAD flow. Where the source is given as extracted, the integrator and its OTA are simulated from their
 extracted layout (capacitance only) and every other block from its xschem
 netlist with junction areas and estimated wire loads. A row's figure is its worst over
 the corners with the range over them.
@@ -240,10 +243,10 @@ Corner       Process  vdd (V)  Temp (C)  Resistor  MIM
 4.2 Specification rows
 ----------------------
 
-The rows of the specification measured in the CI run are listed below. The
-rows of the channel model (``model_agreement``, ``single_trim_27c``,
-``mismatch_yield``, ``adc_enob``) and of the control logic's bench and flow
-were not measured by that run and are not listed.
+The rows of the specification measured on transistors are listed below.
+The rows of the channel model (``model_agreement``, ``single_trim_27c``,
+``mismatch_yield``, ``adc_enob``) are in sections 4.5 and 4.6, and those of
+the control logic in section 4.7.
 
 =================================  ==========  =========================  ==================  ====================  ==========  =======
 Row                                Limit       Figure (range)             Corner              Bench                 Source      Status
@@ -363,6 +366,106 @@ the channel bench, and with the samplers dumping over the last two periods
 of a 2 us run on the edge bench. ``mismatch_integrator_gain`` is taken
 against the drawn ``Cs/Ci`` and is set into the end-to-end gain.
 
+4.5 Channel model
+-----------------
+
+The channel model (``model/``) writes the conversion as its equations. A
+step holds the peak-to-trough difference of X, ``g Vpk (cos(w ep) +
+cos(w et))``, where ``g`` is the sample gain and ``ep``, ``et`` are the
+peak and trough edge errors, and moves ``vout`` by ``G`` times that
+difference plus the integrator offset. The CDAC and comparator truncate the
+level ``40 + (vref + Voff - vout) (1024 + Ctop) / vref`` bit by bit, and the
+output is the raw code in quarter LSB less the stored offset code. Noise is
+drawn at every conversion from the samplers' kT/C, the integrator's hold
+noise and the comparator's noise (both ``.noise`` estimates).
+
+Every parameter comes from block runs that the ``model`` bench makes at the
+row's corner: the trim search on the timing path (``g``, the edge errors
+and the step of the delay line), the timing path integrating through the
+phase generator's own phases on the tone and in offset mode (``G`` and the
+offset), the CDAC transfer deck (``Ctop`` and ``Voff``), and the noise
+benches. The bench then runs the tester's procedure of section 5 on the
+model and one conversion of the whole macro on transistors at the delay
+line bench's code, and sets the model's raw level against the conversion's
+level taken with its fraction from the top plate's residue. The results at
+300 mV, 17.5 MHz and N = 8 are given below.
+
+=============  ===========  ==========  ===========  ==========  ===========
+Corner         Agreement    Model gain  Error after  Delay code  One trim
+               (% reading)  error (%)   trim (%)     kept        at 27 C (%)
+=============  ===========  ==========  ===========  ==========  ===========
+``tt``         +0.07        +0.88       +0.72        14          0.72
+``ss_cold``    +0.31        -0.78       -0.87        9           1.04
+``ss_hot``     +1.01        +0.13       +0.09        11          0.01
+``ff_cold``    +0.12        +1.53       +1.47        17          0.78
+=============  ===========  ==========  ===========  ==========  ===========
+
+Agreement is the model's raw level less the transistors', in percent of
+the ideal code. The gain error is the model's end-to-end gain at zero edge
+error. The error after trim is the model's reading after the tester's
+procedure with every noise term drawn. The code kept by the tester's
+procedure equals the delay line bench's code at every corner. One trim at
+27 C keeps the delay and offset codes that the procedure stores at 27 C and
+1.8 V on the same process and reads the tone at the corner with them.
+
+The plots below are the model's code and its error after trim against the
+tone amplitude at each corner, at 17.5 MHz with the edge errors of the
+300 mV trim, each point the mean reading over the conversion noise. The
+squarer's delay change over amplitude is not in them. They are drawn by
+``make datasheet-plots`` from the ``model_curves.json`` that each model run
+writes.
+
+.. figure:: model_code.png
+   :width: 100%
+
+   Code after trim against amplitude, channel model.
+
+.. figure:: model_error.png
+   :width: 100%
+
+   Error after trim against amplitude, channel model.
+
+4.6 Converter, mismatch and noise
+---------------------------------
+
+``adc_enob`` takes the bit weights and ``Ctop`` of each of 20 mismatch
+samples from the CDAC mismatch deck, the comparator noise from its
+``.noise`` estimate at the corner and the top plate's kT/C, and converts a
+coherent sine on the model's CDAC and comparator. The ENOB was 9.54 to 9.83
+bits over the four corners, worst at ``ss_hot``, against the limit of 8.7.
+
+``mismatch_yield`` runs the delay line, integrator and comparator of each
+of 20 samples at ``ss_cold``, runs the tester's procedure on the model built
+from them at 100 mV and 20 MHz, and counts the samples within 3% of
+reading. The row is missed, with 15 of 20 samples within (0.75 against
+0.95). The model reads the samples -1.43 to -3.31% (mean -2.59%), as the
+transistors read the nominal corner (-2.61%, section 4.3), and the tester's
+edge residual of 0.13 to 0.90 ns and the integrator's spread take five
+samples past 3%. In the same model the worst sample's offset conversion
+reads raw code 1, one code above clipping at 0, because its comparator
+offset (-36.7 mV) nearly uses up the pedestal.
+
+4.7 Control logic
+-----------------
+
+The control logic is checked by a self-checking testbench around a
+behavioural model of the channel, a reset test and the stock OpenROAD flow.
+The results are listed below.
+
+=====================  ==========  ==========  ================================================
+Row                    Limit       Figure      Run
+=====================  ==========  ==========  ================================================
+``logic_bench``        0 failures  0 of 36     Icarus, every N, stopped tone, offset mode,
+                                               reset in mid-conversion, code clipped at 0
+``logic_reset``        0 unknown   0 of 832    Icarus, also with ``step_clk`` stopped
+                                   bits
+``logic_routed``       0           0           ORFS on ``sky130_fd_sc_hd``, 634 cells
+``logic_setup_slow``   min 0 ns    6.37 ns     ``ss_n40C_1v60``, 5% derate
+``logic_hold_slow``    min 0 ns    1.07 ns     ``ss_n40C_1v60``, 5% derate
+``logic_setup_fast``   min 0 ns    8.73 ns     ``ff_n40C_1v95``, 5% derate
+``logic_hold_fast``    min 0 ns    0.17 ns     ``ff_n40C_1v95``, 5% derate
+=====================  ==========  ==========  ================================================
+
 5 Trim procedure
 ================
 
@@ -474,6 +577,13 @@ list with its best figure.
        peak-to-trough difference as about 0.055 ``d``, so 3 mV is under
        0.1% of reading at 100 mV. The channel rows are met with these
        offsets in place.
+   * - ``mismatch_yield``
+     - 0.75 (15 of 20 samples within 3% at ``ss_cold``, 100 mV and
+       20 MHz) against 0.95.
+     - Missed. The slow-corner loss below sets the samples near -2.6%, so
+       the edge residual of the tester's trim and the integrator's spread
+       take a quarter of them past 3%. One attempt on the loss is recorded
+       (wider X-side gates), and it breaks integrator settling.
    * - Channel cost
      - 1293 to 1931 s of wall time a whole-channel run, 1823 and 1931 s at
        ``ff_cold``.
@@ -512,8 +622,9 @@ list with its best figure.
        needs a replica bias in the squarer.
    * - Comparator offset against the pedestal
      - sd 14.5 mV, worst -36.7 mV over 20 seeds at ``ss_cold``.
-     - Nearly uses up the 40-LSB pedestal (about 39 mV), so an offset
-       conversion may clip at 0. Not checked on the channel.
+     - Nearly uses up the 40-LSB pedestal (about 39 mV). In the mismatch
+       bench's model the worst sample's offset conversion reads raw code 1,
+       one code above clipping. Not run on the whole channel.
    * - OTA margin at the resistor corner
      - 60.7 deg at the crossed corner ``ss_cold_rclow``, N = 8.
      - 0.7 deg inside the limit. The extracted OTA's margin is not run,

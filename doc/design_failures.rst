@@ -428,6 +428,18 @@ by an inverter. The scratch decks named below drive the line and
    against 0.06693 and 0.06633 in the conversion. The model now takes the
    gain from that run and only the offset from the driven steps.
 
+5.11 Integrator gain and offset from two mismatch draws
+   The mismatch bench first combined the gain from the integrating run
+   with the offset from the driven steps. The two decks are other circuits
+   and draw their own devices, so at 100 mV a few mV of offset between them
+   moved the gain by several percent (0.0695 and 0.0611 a step in the first
+   two samples against 0.064 nominal, ``signoff sim signoff/munas.toml
+   mismatch --corner ss_cold --samples 2``). The integrating run now also
+   runs in offset mode with the tank silent, after only control lines
+   change, so the gain and the offset come from one draw. The same split
+   took the model's reading of 100 mV at 20 MHz at ``ss_cold`` from about
+   -1.0% to -2.4%, beside the -2.61% of the transistors.
+
 6 CDAC and comparator bench
 ===========================
 
