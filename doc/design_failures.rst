@@ -440,6 +440,19 @@ by an inverter. The scratch decks named below drive the line and
    took the model's reading of 100 mV at 20 MHz at ``ss_cold`` from about
    -1.0% to -2.4%, beside the -2.61% of the transistors.
 
+5.12 Mismatch yield against the typical code
+   In the second clean-clone CI run of 2026-12-20, 15 of 20 mismatch
+   samples read 100 mV at 20 MHz at ``ss_cold`` within 3% after the
+   tester's trim on the channel model (-1.43 to -3.31%), against the 19
+   that ``mismatch_yield`` needs. The nominal corner reads -2.61% on
+   transistors, because the X-side gates track slowly at ``ss_cold``. A
+   gain raised through the ``Ci`` fraction would bring the samples in (16
+   within at +0.2%, all 20 at +0.36%, worst -2.96%, worked on the same
+   samples' figures), but ``code_typical`` at ``tt`` would then read 0.84%
+   and 1.00% against its 1%. The two rows cannot both be held by the gain,
+   so the fix is the tracking itself, whose one attempt (wider gates) took
+   integrator settling to 30.05 ns. Not fixed.
+
 6 CDAC and comparator bench
 ===========================
 
