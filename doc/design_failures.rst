@@ -453,6 +453,13 @@ by an inverter. The scratch decks named below drive the line and
    so the fix is the tracking itself, whose one attempt (wider gates) took
    integrator settling to 30.05 ns. Not fixed.
 
+5.13 Mismatch bench without the model package
+   The first mismatch run with the model stopped in every sample with "No
+   module named 'model'", because the bench put only its own folder on
+   Python's path, and the import error was not one of the failures that
+   the bench lists, so the sample printed no figure at all. The bench now
+   puts the project's root on the path as the model bench does.
+
 6 CDAC and comparator bench
 ===========================
 
@@ -512,6 +519,14 @@ by an inverter. The scratch decks named below drive the line and
    copy of the logic) brought the top plate within 0.2 mV of ``vout``,
    which located the cause. The switch is now 16/0.15 and 32/0.35 um with a
    ``inv_2`` driver, and the same runs read 1.9% and 1.8% low.
+
+6.4 Comparator noise deck under a mismatch header
+   Run under a mismatch sample's header, the comparator noise bench
+   stopped with a failed measure, because its decisions at plus and minus
+   0.1 mV cannot flip against a drawn offset of several mV. The ADC model
+   and the mismatch bench's model take the comparator noise from the
+   corner's run with the kit's mismatch switched off, which is the run of
+   the ``comparator_noise`` row.
 
 7 Channel
 =========
