@@ -54,6 +54,7 @@ xbn8    n8_s     0 0 vdd vdd n8     sky130_fd_sc_hd__buf_2
 * integrator and its load: CDAC top-plate switch and wiring, open while
 * integrating
 *-----------------------------------------------------------------------------
+.include build/xschem/munas_cdac.spice
 xint vdd 0 vin vref vout sxp sbp sxn sbn phi2 phi2d srn lo lo rst n2 n4 n8 iota munas_integrator
 xcdac vdd 0 vref vout top lo lo lo lo lo lo lo lo lo lo lo munas_cdac
 
