@@ -13,7 +13,7 @@ LIMITS  := $(wildcard signoff/*.limits.toml)
 
 XSCHEM := xschem -n -s -q -x --rcfile ../xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists layout layout-plot logic gates test demo unit clean xtrtol-check crossed-corners \
+.PHONY: all netlists layout layout-plot logic gates test demo unit clean saving-check crossed-corners \
         datasheet-plots logic-bench logic-flow
 
 all: netlists layout logic gates
@@ -35,13 +35,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/munas_integrator.gds
+layout: build/layout/munas_integrator.gds build/layout/munas_integrator_merged.spice
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@grep -q "^$* drawn" build/layout/$*.log || { echo "magic stopped early, see build/layout/$*.log"; rm -f $@; exit 1; }
+
+# Magic's extraction as signoff writes it, with the fingers of each device
+# merged for the benches of signoff/munas.toml
+build/layout/munas_integrator_merged.spice: build/layout/munas_integrator.gds \
+        build/xschem/munas_integrator.spice tools/merge_fingers.py
+	signoff extract signoff/integrator.toml munas_integrator
+	$(PYTHON) tools/merge_fingers.py build/extracted/munas_integrator.spice $@
 
 # plot of the drawn integrator for the documents (KLayout's Python)
 layout-plot: build/layout/munas_integrator.gds
@@ -98,12 +105,14 @@ test: all unit
 demo: all
 	signoff sim signoff/munas.toml channel --corner tt --at fsig=17.5e6 --at vpk=0.3 --at nsteps=8
 
-# ngspice's XSPICE time-step tolerance against a plain run, recorded in the
-# CPU budget before the channel decks rely on it
-xtrtol-check: all
+# Each simulation saving of the channel benches against a run without it,
+# recorded in the CPU budget before the benches rely on it
+SAVINGS := saving_xtrtol saving_bypass saving_fingers saving_pins saving_reltol saving_session
+
+saving-check: all
 	for corner in tt ss_cold; do \
-	    signoff sim benches/xtrtol_check.toml channel_xtrtol --corner $$corner \
-	        --at fsig=20e6 --at vpk=0.1 --at nsteps=8 --out build/xtrtol/$$corner || exit 1; \
+	    signoff sim benches/saving_check.toml $(SAVINGS) --corner $$corner -j 4 \
+	        --at fsig=20e6 --at vpk=0.1 --at nsteps=8 --out build/saving/$$corner || exit 1; \
 	done
 
 # Each block's shortest bench at the crossed corners, outside CI

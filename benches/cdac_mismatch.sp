@@ -164,7 +164,7 @@ if ok
 else
   echo "cdac_mismatch: a bit moved the top plate by no more than the idle run"
 end
-rusage totcputime
+deck_cpu
 .endc
 
 .end

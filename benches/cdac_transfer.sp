@@ -194,7 +194,7 @@ if ok
 else
   echo "cdac_transfer: a decision was missing or unresolved"
 end
-rusage totcputime
+deck_cpu
 .endc
 
 .end

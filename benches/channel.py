@@ -46,7 +46,7 @@ def levels(prefix, value, width, vdd):
 
 
 def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, tstop=12e-6,
-               xtrtol=XTRTOL):
+               xtrtol=XTRTOL, bypass=frontend.BYPASS, reltol=frontend.RELTOL):
     """The whole macro on the tank. SECOND, when given, holds the trim and
     offset code set after the first conversion."""
     vdd = env["vdd"]
@@ -69,7 +69,7 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
              f".include {sim.ROOT}/spice/munas_analog.spice",
              f".include {sim.ROOT}/spice/munas.spice",
              f".include {sim.ROOT}/benches/tank.inc",
-             ".option klu",
+             frontend.options(bypass, reltol),
              "",
              "* logic bridges and the control logic",
              f".model munas_logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
@@ -242,43 +242,13 @@ def held_output(time, waves, done):
     return float(np.interp(msb_trial(time, waves, done) - 2e-9, time, waves["vout"]))
 
 
-def compare_xtrtol(env, folder, xtrtol):
-    """One trimmed conversion with ngspice's own trtol for XSPICE devices
-    and one with XTRTOL set, and how far vout and the vin amplitude move."""
-    fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
-    vdd = env["vdd"]
-    folder = Path(folder)
-    _, trim, _ = frontend.search(env, fsig, vpk, folder)
-    figures = {"trim_code": trim}
-    outcome = {}
-    for tag, value in (("plain", None), ("xtrtol", xtrtol)):
-        run_folder = folder / tag
-        _, cpu = sim.run_deck(macro_deck(env, fsig, vpk, nsteps, trim, 0, False, tstop=6e-6,
-                                         xtrtol=value), run_folder, tag)
-        time, waves, dones = load(run_folder, vdd)
-        if dones.size == 0:
-            raise sim.SimulationError(f"the {tag} conversion never finished")
-        rises, falls = conversion_window(time, waves, dones[0], vdd)
-        amplitude = sim.tone_amplitude(time, waves["vin"], rises[0] - 2 / fsig, falls[-1], fsig)
-        outcome[tag] = (held_output(time, waves, dones[0]), amplitude)
-        figures[f"cpu_{tag}_s"] = cpu
-        figures[f"code_{tag}"] = code_at(time, waves, dones[0] + 5e-9, vdd) / 4.0
-    figures["vout_shift_mv"] = abs(outcome["xtrtol"][0] - outcome["plain"][0]) * 1e3
-    figures["vin_amplitude_shift_pct"] = (100.0 * abs(outcome["xtrtol"][1] - outcome["plain"][1])
-                                          / outcome["plain"][1])
-    return figures
-
-
 def main():
     env = sim.bench_environment()
     if env["fsig"] is None or env["vpk"] is None or env["nsteps"] is None:
         raise sim.SimulationError("the channel bench needs SIGNOFF_FSIG, SIGNOFF_VPK and SIGNOFF_NSTEPS")
-    if len(sys.argv) == 3 and sys.argv[1] == "--compare-xtrtol":
-        figures = compare_xtrtol(env, env["dir"], float(sys.argv[2]))
-    elif len(sys.argv) == 1:
-        figures = run(env, env["dir"])
-    else:
-        raise sim.SimulationError("usage: channel.py [--compare-xtrtol VALUE]")
+    if len(sys.argv) != 1:
+        raise sim.SimulationError("usage: channel.py")
+    figures = run(env, env["dir"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

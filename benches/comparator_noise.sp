@@ -146,7 +146,6 @@ if ok
 else
   echo "comparator_noise: a measure failed or a decision was wrong"
 end
-rusage totcputime
 .endc
 
 .end

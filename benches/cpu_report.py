@@ -2,16 +2,16 @@
 # ============================================================================
 # cpu_report.py  CPU time of every bench run of a sign-off
 # ============================================================================
-"""Lists the time of each bench run from the run folders that signoff leaves
-under the given folder: the cpu_*_s figures that the command benches print,
-and otherwise the wall time between the run's first and last file, which is
-its CPU time within a few percent when every run has a core of its own."""
+"""Lists the CPU time of each bench run from the run folders that signoff
+leaves under the given folder: what a command bench prints (its cpu_s
+total, or else the sum of its cpu_*_s parts) and what a plain deck prints
+as cpu_deck_s. A run that printed neither is listed with the wall time
+between its first and last file, marked so."""
 
 import re
 import sys
 from pathlib import Path
 
-NGSPICE_CPU = re.compile(r"Total CPU time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 BENCH_CPU = re.compile(r"^\s*(cpu\w*_s)\s*=\s*([0-9.eE+-]+)\s*$", re.MULTILINE)
 
 
@@ -22,18 +22,20 @@ def wall_seconds(folder):
 
 
 def run_cpu(folder):
-    """CPU seconds of one run folder, or None where nothing was reported."""
-    total, found = 0.0, False
-    for log in sorted(folder.glob("*.log")):
-        text = log.read_text(errors="replace")
-        for match in NGSPICE_CPU.finditer(text):
-            total += float(match.group(1))
-            found = True
-        if log.name == "command.log":
-            for match in BENCH_CPU.finditer(text):
-                total += float(match.group(2))
-                found = True
-    return total if found else None
+    """CPU seconds that the bench of one run folder printed, or None where
+    it printed none. A bench that prints its total as cpu_s and its parts
+    beside it counts once."""
+    printed = {}
+    for name in ("command.log", "run.log"):
+        log = folder / name
+        if log.exists():
+            for match in BENCH_CPU.finditer(log.read_text(errors="replace")):
+                printed[match.group(1)] = float(match.group(2))
+    if not printed:
+        return None
+    if "cpu_s" in printed:
+        return printed["cpu_s"]
+    return sum(printed.values())
 
 
 def main(argv):
@@ -49,19 +51,26 @@ def main(argv):
         print(f"cpu_report: no bench runs under {root}", file=sys.stderr)
         return 1
     total = 0.0
+    benches = {}
     for folder in runs:
         cpu = run_cpu(folder)
         name = "/".join(folder.parts[-2:])
-        if cpu is not None:
-            total += cpu
-            print(f"{name:70s}  {cpu:9.1f} s CPU")
-            continue
-        wall = wall_seconds(folder)
-        if wall is None:
+        kind = "CPU"
+        if cpu is None:
+            cpu, kind = wall_seconds(folder), "wall"
+        if cpu is None:
             print(f"{name:70s}  not reported")
-        else:
-            total += wall
-            print(f"{name:70s}  {wall:9.1f} s wall")
+            continue
+        total += cpu
+        bench = "/".join([folder.parts[-4], folder.parts[-2]])
+        runs_seconds = benches.setdefault(bench, [])
+        runs_seconds.append(cpu)
+        print(f"{name:70s}  {cpu:9.1f} s {kind}")
+
+    print()
+    print(f"{'bench':40s}  {'runs':>4s}  {'longest':>9s}  {'sum':>9s}")
+    for bench, seconds in sorted(benches.items(), key=lambda item: -sum(item[1])):
+        print(f"{bench:40s}  {len(seconds):4d}  {max(seconds):9.1f}  {sum(seconds):9.1f}")
     print(f"{'total':70s}  {total:9.1f} s")
     return 0
 

@@ -105,7 +105,7 @@ if ok
 else
   echo "delayline: a delay was missing or longer than half a period"
 end
-rusage totcputime
+deck_cpu
 .endc
 
 .end

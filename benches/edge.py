@@ -23,7 +23,7 @@ def run(env, folder):
     folder = Path(folder)
     figures = {}
 
-    results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES)
+    results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES, settle=True)
     best = results[trim]
     figures["trim_code"] = trim
     figures["edge_peak_ns"] = best["peak"] * 1e9
@@ -32,8 +32,7 @@ def run(env, folder):
     figures["x_offset_start_mv"] = best["x_offset"] * 1e3
 
     # X offset once the high-pass node has settled, at the trimmed code
-    x_offset, more_cpu = frontend.settled_x_offset(env, fsig, vpk, folder, trim)
-    cpu += more_cpu
+    x_offset = best["settled_x_offset"]
     figures["x_offset_mv"] = x_offset * 1e3
     figures["x_offset_abs_mv"] = abs(x_offset) * 1e3
 

@@ -12,6 +12,7 @@ import munas_sim as sim
 
 PERIODS_SETTLE = 2
 PERIODS_MEASURE = 2
+MEASURED_STOP = PERIODS_SETTLE + PERIODS_MEASURE + 0.5
 TSTEP = "0.1n"
 
 # X settles with a time constant near 0.45 us
@@ -28,27 +29,52 @@ def gload(fsig):
     return 24.5e-6 + 2.1e-12 * (fsig - 15e6)
 
 
-def static_source(name, node, volts):
-    """A DC level through a kit buffer, as the tester's pin drivers give."""
+# Simulator settings of the front-end and macro decks, each compared with
+# runs without it (CPU budget). Device bypass, DC pins through 1 kOhm in
+# place of kit buffers and a relative tolerance of 1e-3 are not used: the
+# first two sent the operating point another way at ss_cold, and the third
+# moved the edges enough to flip a near tie of the trim there.
+RELTOL = None
+BYPASS = False
+BUFFERED_PINS = True
+
+
+def options(bypass=BYPASS, reltol=RELTOL):
+    """The deck's .option line; RELTOL None keeps the sign-off header's."""
+    return (".option klu" + (" bypass=1" if bypass else "")
+            + (f" reltol={reltol:g}" if reltol is not None else ""))
+
+
+def static_source(name, node, volts, buffered=True):
+    """A pin level through a kit buffer, as the tester's pin drivers give,
+    or a DC level through 1 kOhm where BUFFERED is false."""
+    if not buffered:
+        return f"v{name} {node}_s 0 {volts}\nr{name} {node}_s {node} 1k\n"
     return (f"v{name} {node}_s 0 {volts}\n"
             f"xb{name} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
 
 
-def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offset_run=False):
+def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offset_run=False,
+         bypass=BYPASS, buffered=BUFFERED_PINS, reltol=RELTOL):
     """One deck that runs a transient for every delay code in CODES. With
     RELEASE (s) the integrator leaves reset then and integrates every step
     into eight units of Ci, and vout and phi2 are written too. OFFSET_RUN
     adds a transient in offset mode with the tank silent and clk_off at
-    FSIG, whose file ends in _offset."""
+    FSIG, whose file ends in _offset. Pins that only hold a level go
+    through kit buffers where BUFFERED is true; pins with edges always do."""
     period = 1.0 / fsig
     if tstop is None:
-        tstop = (PERIODS_SETTLE + PERIODS_MEASURE + 0.5) * period
+        tstop = MEASURED_STOP * period
     vdd = env["vdd"]
+
+    def level(name, node, volts):
+        return static_source(name, node, volts, buffered)
+
     lines = [f"* munas front end, {tag}",
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {sim.ROOT}/benches/tank.inc",
-             ".option klu",
+             options(bypass, reltol),
              "",
              "* supplies and pins",
              f"vdd vdd 0 {vdd}",
@@ -58,19 +84,20 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offs
              f"xtank vin 0 munas_tank fsig={fsig} vpk={vpk} cload={CLOAD} gload={gload(fsig):.4g}",
              f"vrst rst_s 0 pwl(0 0 5n 0 5.2n {vdd})",
              "xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
-             static_source("off", "offset_mode", 0),
-             static_source("clkoff", "clk_off", "pulse(0 0 0 100p 100p 1n 2n)" if offset_run else 0),
-             static_source("en", "int_en", 0 if release is None else vdd),
-             static_source("n2", "n2", 0 if release is None else vdd),
-             static_source("n4", "n4", 0 if release is None else vdd),
-             static_source("n8", "n8", 0 if release is None else vdd)]
+             level("off", "offset_mode", 0),
+             (static_source("clkoff", "clk_off", "pulse(0 0 0 100p 100p 1n 2n)") if offset_run
+              else level("clkoff", "clk_off", 0)),
+             level("en", "int_en", 0 if release is None else vdd),
+             level("n2", "n2", 0 if release is None else vdd),
+             level("n4", "n4", 0 if release is None else vdd),
+             level("n8", "n8", 0 if release is None else vdd)]
     if release is None:
-        lines += [static_source("clr", "en_clr", vdd), static_source("rstint", "rst_int", vdd)]
+        lines += [level("clr", "en_clr", vdd), level("rstint", "rst_int", vdd)]
     else:
         step = f"pwl(0 {vdd} {release:.6g} {vdd} {release + 200e-12:.6g} 0)"
         lines += [static_source("clr", "en_clr", step), static_source("rstint", "rst_int", step)]
     for bit in range(5):
-        lines.append(static_source(f"trim{bit}", f"trim{bit}", 0))
+        lines.append(level(f"trim{bit}", f"trim{bit}", 0))
     lines += ["",
               "* timing path and the integrator it drives",
               "xbias vdd 0 ibias iota idl munas_bias",
@@ -84,13 +111,7 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offs
               "save v(vin) v(sq) v(dl) v(sbp) v(sbn) v(sxp) v(sxn) v(xint.x) v(vref)"
               + ("" if release is None else " v(vout) v(phi2)")]
     for code in codes:
-        for bit in range(5):
-            level = vdd if (code >> bit) & 1 else 0
-            lines.append(f"alter vtrim{bit} dc={level}")
-        lines.append(f"tran {tstep} {tstop:.6g}")
-        lines.append(f"wrdata frontend_{tag}_{code}.txt v(vin) v(sq) v(dl) v(sbp) v(sbn) "
-                     "v(sxp) v(sxn) v(xint.x) v(vref)" + ("" if release is None else " v(vout) v(phi2)"))
-        lines.append("destroy all")
+        lines += code_run(code, tag, vdd, tstep, tstop, written=release is not None)
     if offset_run:
         # Only control lines change, so a mismatch sample keeps its devices.
         width = 0.5 * period - 100e-12
@@ -104,6 +125,16 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offs
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def code_run(code, tag, vdd, tstep, tstop, written=False):
+    """Control lines of one transient at CODE, writing frontend_TAG_CODE.txt
+    (with vout and phi2 where WRITTEN)."""
+    lines = [f"alter vtrim{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(5)]
+    return lines + [f"tran {tstep} {tstop:.6g}",
+                    f"wrdata frontend_{tag}_{code}.txt v(vin) v(sq) v(dl) v(sbp) v(sbn) "
+                    "v(sxp) v(sxn) v(xint.x) v(vref)" + (" v(vout) v(phi2)" if written else ""),
+                    "destroy all"]
 
 
 def edge_errors(time, waves, fsig, vdd):
@@ -208,11 +239,19 @@ def squarer_delay(time, waves, fsig, vdd):
 NAMES = ["vin", "sq", "dl", "sbp", "sbn", "sxp", "sxn", "x", "vref"]
 
 
-def sweep(env, fsig, vpk, folder, codes, tag):
+def sweep(env, fsig, vpk, folder, codes, tag, session=None):
     """Line delay, squarer delay, X offset and, where the line is short
-    enough to make sampling pulses, the edge errors for every code."""
+    enough to make sampling pulses, the edge errors for every code. With a
+    SESSION on the front-end circuit the transients run there, and their
+    CPU time is the session's."""
     folder = Path(folder)
-    _, cpu = sim.run_deck(deck(env, fsig, vpk, codes, tag), folder, "frontend_" + tag)
+    cpu = 0.0
+    if session is None:
+        _, cpu = sim.run_deck(deck(env, fsig, vpk, codes, tag), folder, "frontend_" + tag)
+    else:
+        tstop = MEASURED_STOP / fsig
+        for code in codes:
+            session.command(*code_run(code, tag, env["vdd"], TSTEP, tstop))
     results = {}
     for code in codes:
         time, waves = sim.read_wrdata(folder / f"frontend_{tag}_{code}.txt", NAMES)
@@ -231,19 +270,17 @@ def sweep(env, fsig, vpk, folder, codes, tag):
     return results, cpu
 
 
-def settled_x_offset(env, fsig, vpk, folder, code):
+def settled_x_offset(env, fsig, folder, code, session):
     """Mean of v(X) - vref over the last two periods of a transient of
-    X_SETTLE at CODE, with the samplers dumping, and its CPU time. The
-    trim runs end while X still carries the start of the tone and the
-    first kicks of the samplers, which decay with Rhp * Chp."""
-    folder = Path(folder)
-    text = deck(env, fsig, vpk, [code], "settled", tstop=X_SETTLE, tstep=X_TSTEP)
-    _, cpu = sim.run_deck(text, folder, "frontend_settled")
-    time, waves = sim.read_wrdata(folder / f"frontend_settled_{code}.txt", NAMES)
+    X_SETTLE at CODE, with the samplers dumping, run in SESSION. The trim
+    runs end while X still carries the start of the tone and the first
+    kicks of the samplers, which decay with Rhp * Chp."""
+    session.command(*code_run(code, "settled", env["vdd"], X_TSTEP, X_SETTLE))
+    time, waves = sim.read_wrdata(Path(folder) / f"frontend_settled_{code}.txt", NAMES)
     end = time[-1]
     if end < 0.99 * X_SETTLE:
         raise sim.SimulationError(f"settling run ended at {end:.3g} s")
-    return sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end), cpu
+    return sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end)
 
 
 INTEGRATING_STEPS = 4
@@ -270,7 +307,7 @@ def step_transfers(time, waves, fsig, vdd):
     return np.array(differences), np.array(falls)
 
 
-def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS):
+def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, reltol=RELTOL):
     """Timing path and integrator at CODE with the integrator released after
     the settling periods, integrating STEPS steps through the phase
     generator's own phases, once on the tone and once in offset mode with
@@ -281,7 +318,7 @@ def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS):
     release = PERIODS_SETTLE / fsig
     tstop = release + (2 * steps + 1.5) / fsig
     text = deck(env, fsig, vpk, [code], "integrating", tstop=tstop, release=release,
-                offset_run=True)
+                offset_run=True, reltol=reltol)
     _, cpu = sim.run_deck(text, folder, "frontend_integrating")
     names = NAMES + ["vout", "phi2"]
     time, waves = sim.read_wrdata(folder / f"frontend_integrating_{code}.txt", names)
@@ -300,15 +337,15 @@ def squarer_delays(env, fsig, amplitudes, folder):
     folder = Path(folder)
     vdd = env["vdd"]
     period = 1.0 / fsig
-    tstop = (PERIODS_SETTLE + PERIODS_MEASURE + 0.5) * period
+    tstop = MEASURED_STOP * period
     lines = [f"* munas squarer over amplitude, {fsig:g} Hz",
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {sim.ROOT}/benches/tank.inc",
-             ".option klu",
+             options(),
              f"vdd vdd 0 {vdd}",
-             static_source("off", "offset_mode", 0),
-             static_source("clkoff", "clk_off", 0)]
+             static_source("off", "offset_mode", 0, BUFFERED_PINS),
+             static_source("clkoff", "clk_off", 0, BUFFERED_PINS)]
     names = []
     for index, amplitude in enumerate(amplitudes):
         lines += [f"xtank{index} vin{index} 0 munas_tank fsig={fsig} vpk={amplitude} "
@@ -384,33 +421,38 @@ def next_code(results, code, lsb):
     return neighbour
 
 
-def search(env, fsig, vpk, folder, extra_codes=()):
+def search(env, fsig, vpk, folder, extra_codes=(), settle=False):
     """Trim search on two pairs of codes and a check: the first pair, at the
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
-    than half an LSB. EXTRA_CODES are run with the first pair."""
+    than half an LSB. EXTRA_CODES are run with the first pair. Every
+    transient runs in one ngspice session on one expansion of the circuit.
+    With SETTLE the chosen code's result also holds settled_x_offset, from a
+    transient of X_SETTLE in the same session."""
     results = {}
-    cpu = 0.0
+    folder = Path(folder)
+    with sim.Session(deck(env, fsig, vpk, [], "search"), folder, "frontend_search") as session:
 
-    def run(codes, tag):
-        nonlocal cpu
-        codes = [code for code in codes if code not in results]
-        if codes:
-            more, more_cpu = sweep(env, fsig, vpk, folder, codes, tag)
-            results.update(more)
-            cpu += more_cpu
+        def run(codes, tag):
+            codes = [code for code in codes if code not in results]
+            if codes:
+                more, _ = sweep(env, fsig, vpk, folder, codes, tag, session)
+                results.update(more)
 
-    run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")
-    low, high = bracket(estimated_code(results, *FIRST_PAIR))
-    run([low, high], "second")
-    lsb = abs(results[high]["line"] - results[low]["line"])
-    run([zero_code(results, low, high)], "check")
-    for attempt in range(EXTRA_RUNS):
-        neighbour = next_code(results, best_code(results), lsb)
-        if neighbour is None:
-            break
-        run([neighbour], f"neighbour{attempt}")
-    return results, best_code(results), cpu
+        run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")
+        low, high = bracket(estimated_code(results, *FIRST_PAIR))
+        run([low, high], "second")
+        lsb = abs(results[high]["line"] - results[low]["line"])
+        run([zero_code(results, low, high)], "check")
+        for attempt in range(EXTRA_RUNS):
+            neighbour = next_code(results, best_code(results), lsb)
+            if neighbour is None:
+                break
+            run([neighbour], f"neighbour{attempt}")
+        code = best_code(results)
+        if settle:
+            results[code]["settled_x_offset"] = settled_x_offset(env, fsig, folder, code, session)
+    return results, code, session.cpu
 
 
 def best_code(results):

@@ -83,7 +83,7 @@ ac lin 11 17e6 18e6
 let stage = db(v(xsq.drain)/v(vin))
 meas ac gain find stage at=17.5e6
 echo "stage_gain_db = $&gain"
-rusage totcputime
+deck_cpu
 .endc
 
 .end

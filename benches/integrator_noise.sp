@@ -87,7 +87,7 @@ if offset < 0.01
 else
   echo "integrator_noise: N = 8 holds vout $&offset V off its set level"
 end
-rusage totcputime
+deck_cpu
 .endc
 
 .end

@@ -63,6 +63,6 @@ set num_threads=1
 save v(vout) v(phi2)
 tran 20p 230n
 wrdata integrator_step.txt v(vout) v(phi2)
-rusage totcputime
+deck_cpu
 .endc
 .end

@@ -84,7 +84,6 @@ while trial < 17
   end
   let trial = trial + 1
 end
-rusage totcputime
 .endc
 
 .end

@@ -11,7 +11,6 @@ import numpy as np
 
 import comparator_noise
 import frontend
-import mismatch
 import munas_sim as sim
 from model import adc
 from model import channel as model
@@ -55,7 +54,10 @@ def derived_header(env, folder, name, temperature=None, vdd=None, mismatch_off=F
 
 
 def deck_with_header(env, template_name, extra=()):
-    template = (sim.ROOT / "benches" / template_name).read_text().splitlines()
+    """A plain deck under ENV's header and cells, without the CPU line that
+    only signoff's own runs define."""
+    template = [line for line in (sim.ROOT / "benches" / template_name).read_text().splitlines()
+                if line.strip() != "deck_cpu"]
     return "\n".join([template[0], f".include {env['header']}", f".include {env['netlist']}",
                       *extra, *template[1:]]) + "\n"
 
@@ -141,18 +143,14 @@ def phased_integrator(front, run, nsteps, hold_noise=0.0):
 
 def integrator(env, fsig, vpk, nsteps, folder, front, hold_noise=0.0):
     """Integrator from the timing path integrating at the trimmed code, on
-    the tone and in offset mode, with the driven steps' gain printed beside
-    it. The driven phases alone read the gain 1 to 4% low."""
-    folder = Path(folder)
-    steps, cpu = mismatch.integrator(env, fsig, vpk, nsteps, folder / "steps")
-    run, seconds = frontend.integrating_run(env, fsig, vpk, folder / "integrating", front.trim_code)
+    the tone and in offset mode. Driven phases read the gain 1 to 4% low,
+    so no driven steps are run here."""
+    run, cpu = frontend.integrating_run(env, fsig, vpk, Path(folder) / "integrating",
+                                        front.trim_code)
     block = phased_integrator(front, run, nsteps, hold_noise)
     figures = {"integrator_gain": block.gain,
-               "integrator_gain_driven": steps["integrator_gain"],
-               "integrator_gain_error_pct": 100.0 * (block.gain / steps["integrator_ratio"] - 1.0),
-               "integrator_offset_mv": block.offset_x * 1e3,
-               "integrator_offset_driven_mv": steps["integrator_offset_mv"]}
-    return block, figures, cpu + seconds
+               "integrator_offset_mv": block.offset_x * 1e3}
+    return block, figures, cpu
 
 
 def hold_noise(env, nsteps, folder):

@@ -76,12 +76,90 @@ def run_deck(deck_text, folder, name):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
-    for line in result.stdout.splitlines():
+    check_output(result.stdout, deck)
+    return result.stdout, cpu
+
+
+def check_output(text, deck):
+    """Fail on a failed measure or an error that ngspice printed."""
+    for line in text.splitlines():
         if re.search(r"\b(error|failed)\b", line, re.IGNORECASE) and "measure" in line.lower():
             raise SimulationError(f"measure failed in {deck}: {line.strip()}")
         if line.lower().startswith("error") or "fatal" in line.lower():
             raise SimulationError(f"ngspice reported an error in {deck}: {line.strip()}")
-    return result.stdout, cpu
+
+
+class Session:
+    """One ngspice process in pipe mode on one circuit. The netlist is
+    expanded once, so a search runs many transients for the price of one
+    expansion, and every run sees the same mismatch draw. Use it as a
+    context manager; cpu holds the process's CPU seconds once it is closed."""
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / (name + ".sp")
+        self.deck.write_text(deck_text)
+        self.log = (self.folder / (name + ".log")).open("w")
+        self.count = 0
+        self.cpu = None
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("set noaskquit")
+
+    def command(self, *lines):
+        """Send LINES and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"munas_session_mark_{self.count}"
+        self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(output))
+                raise SimulationError(f"ngspice stopped on {self.deck}, see {self.log.name}")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        self.log.flush()
+        check_output(text, self.deck)
+        return text
+
+    def close(self):
+        if self.cpu is not None:
+            return
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except OSError:
+            pass
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        code = self.process.wait()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu = ((after.ru_utime - self.before.ru_utime)
+                    + (after.ru_stime - self.before.ru_stime))
+        if code != 0:
+            raise SimulationError(f"ngspice failed on {self.deck} (exit {code})")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        if kind is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            self.cpu = 0.0
+        return False
 
 
 def parse_figures(text):

@@ -80,7 +80,7 @@ end
 if gain > -999
   echo "dc_gain_db = $&gain"
 end
-rusage totcputime
+deck_cpu
 .endc
 
 .end

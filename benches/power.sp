@@ -69,6 +69,6 @@ if tdone > 0
   echo "vref_ma = $&vref_ma"
   echo "conversion_us = $&conversion_us"
 end
-rusage totcputime
+deck_cpu
 .endc
 .end

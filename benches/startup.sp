@@ -38,6 +38,6 @@ set num_threads=1
 save v(xa.iota) v(xa.idl) v(xa.vout) v(xa.xsq.drain) v(xa.xint.x) v(vdd)
 tran 10n 40u
 wrdata startup.txt v(xa.iota) v(xa.idl) v(xa.vout) v(xa.xsq.drain) v(xa.xint.x) v(vdd)
-rusage totcputime
+deck_cpu
 .endc
 .end

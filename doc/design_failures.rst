@@ -356,7 +356,11 @@ by an inverter. The scratch decks named below drive the line and
    With ngspice's device bypass on, the operating point of a later transient
    in the same run settled with every kit buffer at mid-rail and 0.29 A in
    ``vdd``. Bypass is off; the logic bridge also drives an unknown output
-   low, so the kit buffers behind it start from a rail.
+   low, so the kit buffers behind it start from a rail. Bypass was tried
+   again as a saving on the merged integrator, and at ``ss_cold`` the
+   macro's operating point again came out false (``vref`` at 0.93 V, the
+   clock buffers at 0.77 V), so the conversion ended at its first point
+   (``make saving-check``, saving ``bypass``). It stays off.
 
 5.5 Whole-channel conversion too slow for CI
    One offset conversion of the whole channel (about 2.4 us of tone) had not
@@ -459,6 +463,42 @@ by an inverter. The scratch decks named below drive the line and
    Python's path, and the import error was not one of the failures that
    the bench lists, so the sample printed no figure at all. The bench now
    puts the project's root on the path as the model bench does.
+
+5.14 DC pins through resistors moved the start at ``ss_cold``
+   Driving the front end's static pins through 1 kOhm in place of kit
+   buffers saved 15% of a front-end transient at ``tt`` with no shift. At
+   ``ss_cold`` the operating point then failed dynamic gmin stepping and
+   took true gmin stepping, the phase generator came up in another state
+   with two extra sampling pulses before reset ended, and X swung to
+   0.73 V, which moved the edges at the trimmed code by 0.94 ns (``make
+   saving-check``, saving ``pins``). The pins keep their buffers.
+
+5.15 Layout fault stopped by the merged netlist's build
+   With the merged integrator netlist built by ``make layout``, the planted
+   layout fault's build failed, because the netlist is written from an
+   extraction that must match the schematic, and the fault breaks that
+   match. signoff counts a failed build as no catch. The fault's build now
+   remakes only the GDS, which LVS reads.
+
+5.16 Relative tolerance 1e-3 and the co-simulated logic
+   At a relative tolerance of 1e-3 the conversion of the whole macro
+   stopped at 0.637 us at ``tt`` and ``ss_cold`` with "time reversal in
+   Icarus Shim VPI", because a rejected time point went back past an event
+   that Icarus had already taken. The macro decks keep the header's 1e-4;
+   only front-end decks, which hold no co-simulated logic, use 1e-3.
+
+5.17 Model check outside signoff
+   Decks copied out of a run folder and run by hand stopped at ``ss_cold``
+   with negative ``Dsub`` and ``Pclm`` in a bin of the kit's HVT PMOS of a
+   delay cell, while the same decks ran under signoff, whose ngspice
+   settings skip the model check (``ng_nomodcheck``). Copies run by hand
+   need signoff's ``.spiceinit`` beside them.
+
+5.18 Mismatch seeds counted twice in the CPU report
+   The CI report added every ``cpu_*_s`` line of a command bench, and the
+   mismatch bench prints its total ``cpu_s`` beside its parts, so each seed
+   appeared at twice its cost (about 1000 against 500 s). The report now
+   takes a bench's total where it prints one.
 
 6 CDAC and comparator bench
 ===========================

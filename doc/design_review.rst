@@ -295,9 +295,100 @@ the test or run that covers it.
 
 The channel was run at every corner, each block's shortest bench at the
 crossed corners, the mismatch bench with 20 seeds at ``ss_cold``, and the
-integrator was drawn and extracted. Each finding below gives the failing
-case, its severity, the fix now in the design and the test or run that
-covers it.
+integrator was drawn and extracted. These findings came from the project's
+own runs and are numbered apart from the review's (C-1 to C-9). Each finding
+below gives the failing case, its severity, the fix now in the design and
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C-1
+     - The vref-side switch of each sampler opened only 35 to 48 ps before
+       the X side at ``ss_cold``, and after it in 4 of 20 mismatch samples,
+       where the trim found no sampling edge. Opening the X side first
+       lowers the gain by about 1.75%.
+     - serious
+     - Three delay gates on each X-side drive in place of one.
+     - The mismatch bench (every sample must trim) and the channel rows at
+       the ``ss`` corners.
+   * - C-2
+     - In the first drawn integrator the two balance capacitors stood side
+       by side with adjacent tracks, and 27 fF between their floating top
+       plates lifted X 5.5 mV above ``vref`` at 300 mV, against 0.8 mV on
+       the schematic. Figures from the edge bench at ``tt`` and 17.5 MHz, extracted
+       and schematic (failure note on the sampler kicks).
+     - serious
+     - The balance units sit in the sampling array, apart, and their tracks
+       lie between quiet nets (4.5 fF left).
+     - ``x_offset_100mv``, ``x_offset_500mv`` and ``x_offset_edge`` on the
+       extracted integrator.
+   * - C-3
+     - The comparator's noise estimate reached 0.435 mV at the crossed
+       corner ``ff_hot_lowv_rclow``.
+     - serious
+     - Integrating capacitors 4 by 4 um in place of 3 by 3 um.
+     - ``comparator_noise`` and the crossed-corner record.
+   * - C-4
+     - The extracted integrator gives a 2% larger step than its schematic,
+       so the channel read 2.1% high at ``tt``.
+     - serious
+     - The ``Ci`` fraction was set again from a whole conversion at ``tt``
+       on the extracted integrator.
+     - ``code_typical`` and the other channel rows on the extracted
+       integrator.
+   * - C-5
+     - ``ss_cold`` reads 100 mV at 20 MHz about 3% below ``tt`` because the
+       X-side gates track slowly there. Doubling them narrows the spread to
+       1.2% but takes the extracted integrator's settling over 30 ns.
+     - minor
+     - Not fixed. The ``Ci`` fraction centres the corners.
+     - The channel rows at every corner. Pending until the settling has
+       margin.
+   * - C-6
+     - The row ``integrator_settling_extracted`` cannot be signed off while
+       its bench loads the integrator with the undrawn CDAC.
+     - minor
+     - Fixed as DR-27 below.
+     - ``integrator_settling_extracted`` in ``signoff/integrator.toml``.
+   * - C-7
+     - The comparator's offset under mismatch (sd 14.5 mV, worst -36.7 mV at
+       ``ss_cold``) nearly uses up the 40-LSB pedestal, so the offset
+       conversion may clip at code 0.
+     - serious
+     - Not fixed.
+     - Pending. ``logic_bench`` checks a code clipped at 0, and the
+       mismatch bench's model captures each sample's offset with its own
+       comparator offset.
+   * - C-8
+     - The OTA's phase margin moves about 8 deg with the resistor corner,
+       60.7 deg at ``ss_cold_rclow`` with N = 8.
+     - minor
+     - Not fixed.
+     - Pending, with the crossed-corner record.
+   * - C-9
+     - The edge bench read X about 200 ns after the tone starts, a
+       start-up transient of the high-pass node.
+     - minor
+     - The bench runs a 2 us transient at the trimmed code and reads X over
+       its last two periods.
+     - ``x_offset_edge``.
+
+5 Findings on the drawn channel
+===============================
+
+The landed channel with its drawn integrator was read and run again at its
+corners, and one reader worked cases through the changed plan by hand. The
+findings are numbered as in the review. Each gives the failing case, its
+severity, the fix and the test or run that covers it. Items marked open are
+listed in ``signoff/pending`` and belong to the work on the slow corners
+(DR-25, DR-28 to DR-33) or on the offset headroom (DR-35).
 
 .. list-table::
    :header-rows: 1
@@ -309,73 +400,80 @@ covers it.
      - Fix
      - Covered by
    * - DR-25
-     - The vref-side switch of each sampler opened only 35 to 48 ps before
-       the X side at ``ss_cold``, and after it in 4 of 20 mismatch samples,
-       where the trim found no sampling edge. Opening the X side first
-       lowers the gain by about 1.75%.
+     - Both slow corners read 100 mV at 20 MHz about 3.5 LSB below ``tt``
+       (+0.98% at ``tt``, -2.42% at ``ss_hot``, -2.61% at ``ss_cold``), and
+       the sampling gates' resistance was never measured.
      - serious
-     - Three delay gates on each X-side drive in place of one.
-     - The mismatch bench (every sample must trim) and the channel rows at
-       the ``ss`` corners.
+     - Open. The error budget term by term and a bench of the sampling
+       path's resistance come first.
+     - ``code_100mv_20mhz`` at every corner and ``mismatch_yield``
+       (pending ``slow-corner-loss``, ``munas:spec:mismatch_yield``).
    * - DR-26
-     - In the first drawn integrator the two balance capacitors stood side
-       by side with adjacent tracks, and 27 fF between their floating top
-       plates lifted X 5.5 mV above ``vref`` at 300 mV, against 0.8 mV on
-       the schematic. Figures from the edge bench at ``tt`` and 17.5 MHz, extracted
-       and schematic (failure note on the sampler kicks).
+     - CI took 90 to 94 minutes of wall time on 8 cores against the 120
+       after which nothing lands.
      - serious
-     - The balance units sit in the sampling array, apart, and their tracks
-       lie between quiet nets (4.5 fF left).
-     - ``x_offset_100mv``, ``x_offset_500mv`` and ``x_offset_edge`` on the
-       extracted integrator.
+     - Fixed. The integrator's fingers are merged in the benches' netlist,
+       each trim search runs in one ngspice session on one expansion of
+       its circuit, and the trim and settled-X runs use a relative
+       tolerance of 1e-3. Each saving was compared with a run without it
+       (CPU budget).
+     - CI's wall time and each run's CPU time in its report.
    * - DR-27
-     - The comparator's noise estimate reached 0.435 mV at the crossed
-       corner ``ff_hot_lowv_rclow``.
-     - serious
-     - Integrating capacitors 4 by 4 um in place of 3 by 3 um.
-     - ``comparator_noise`` and the crossed-corner record.
+     - ``integrator_settling_extracted`` was held open because the analog
+       configuration listed the undrawn CDAC.
+     - moderate
+     - Fixed. ``signoff/integrator.toml`` lists the integrator alone, and
+       its bench includes the CDAC's schematic netlist as the load.
+     - ``integrator_settling_extracted`` met in ``signoff/integrator.toml``.
    * - DR-28
-     - The extracted integrator gives a 2% larger step than its schematic,
-       so the channel read 2.1% high at ``tt``.
-     - serious
-     - The ``Ci`` fraction was set again from a whole conversion at ``tt``
-       on the extracted integrator.
-     - ``code_typical`` and the other channel rows on the extracted
-       integrator.
+     - The extracted integrator settles in 29.3 ns at ``ss_hot`` against
+       30 ns.
+     - moderate
+     - Open.
+     - ``integrator_settling`` and ``integrator_settling_extracted``
+       (pending ``settling-margin``).
    * - DR-29
-     - ``ss_cold`` reads 100 mV at 20 MHz about 3% below ``tt`` because the
-       X-side gates track slowly there. Doubling them narrows the spread to
-       1.2% but takes the extracted integrator's settling over 30 ns.
-     - minor
-     - Not fixed. The ``Ci`` fraction centres the corners.
-     - The channel rows at every corner. Pending until the settling has
-       margin.
-   * - DR-30
-     - The row ``integrator_settling_extracted`` cannot be signed off while
-       its bench loads the integrator with the undrawn CDAC.
-     - minor
-     - Not fixed. The figure is printed on the extracted integrator with
-       the CDAC's schematic.
-     - Pending until the CDAC is drawn.
-   * - DR-31
-     - The comparator's offset under mismatch (sd 14.5 mV, worst -36.7 mV at
-       ``ss_cold``) nearly uses up the 40-LSB pedestal, so the offset
-       conversion may clip at code 0.
+     - The tracking path runs through the ``vref``-side gate too, whose
+       NMOS is also off at ``ss_cold``.
      - serious
-     - Not fixed.
-     - Pending. ``logic_bench`` checks a code clipped at 0, and the
-       mismatch bench's model captures each sample's offset with its own
-       comparator offset.
+     - Open. The requirement is on the whole path's time constant.
+     - A bench of both gates and ``Cs``, then ``code_100mv_20mhz`` and
+       ``mismatch_yield``.
+   * - DR-30
+     - A bootstrap capacitor returned to ``vss`` would draw 3.5 to 7 fC a
+       sample from X.
+     - serious
+     - Open. Applies to a bootstrapped gate, which is not built.
+     - The gate bench's charge per sample and the X offset rows.
+   * - DR-31
+     - The OTA has about 0.1 V to spare in its cascode bias at ``ss_cold``
+       for more current.
+     - moderate
+     - Open.
+     - ``ota_stability`` on the built ``Ci`` (pending ``ota-loop-ci``) and
+       ``integrator_settling``.
    * - DR-32
-     - The OTA's phase margin moves about 8 deg with the resistor corner,
-       60.7 deg at ``ss_cold_rclow`` with N = 8.
-     - minor
-     - Not fixed.
-     - Pending, with the crossed-corner record.
+     - X's level and time constant (0.33 to 0.41 us) are set by the
+       samplers' reset conductance, not by ``Rhp``.
+     - moderate
+     - Open for a new common mode. The edge bench keeps its 2 us read of X.
+     - The X offset rows.
    * - DR-33
-     - The edge bench read X about 200 ns after the tone starts, a
-       start-up transient of the high-pass node.
-     - minor
-     - The bench runs a 2 us transient at the trimmed code and reads X over
-       its last two periods.
-     - ``x_offset_edge``.
+     - The mismatch samples spread 1.9%, partly from up to 0.9 ns of the
+       tester's edge residual at 100 mV.
+     - moderate
+     - Open.
+     - The model's error terms at ``ss_cold`` and ``mismatch_yield``.
+   * - DR-34
+     - The CI targets did not follow from the measured causes.
+     - moderate
+     - Fixed with DR-26. The per-bench targets of the plan are compared
+       with the measured runs in the CPU budget.
+     - CI's wall time and each run's CPU time in its report.
+   * - DR-35
+     - The 40-LSB pedestal covers the comparator's offset at about 2.5
+       sigma, so a few percent of dice would clip their offset conversion.
+     - serious
+     - Open.
+     - The mismatch bench's raw offset codes and the model's clipping
+       fraction (pending ``comparator-offset-pedestal``).

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# ============================================================================
+# saving_check.py  Simulation savings against runs without them
+# ============================================================================
+"""Runs the trim search once, then the same conversion of the whole macro
+and the same front-end transient at the trimmed code with and without one
+saving, and prints how far the figures it could move have moved."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import channel  # noqa: E402
+import frontend  # noqa: E402
+import munas_sim as sim  # noqa: E402
+
+FINGERS = sim.ROOT / "build" / "extracted" / "munas_integrator.spice"
+
+# saving: (deck settings without it, with it, runs it can move)
+SAVINGS = {
+    "xtrtol":  ({"xtrtol": None}, {"xtrtol": channel.XTRTOL}, ("conversion",)),
+    "bypass":  ({"bypass": False}, {"bypass": True}, ("conversion", "front_end")),
+    "fingers": ({"fingers": True}, {"fingers": False}, ("conversion", "front_end")),
+    "pins":    ({"buffered": True}, {"buffered": False}, ("front_end",)),
+    "reltol":  ({"reltol": None}, {"reltol": 1e-3}, ("conversion", "front_end")),
+    "session": ({"session": False}, {"session": True}, ("front_end",)),
+}
+DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol"),
+                 "front_end": ("bypass", "buffered", "reltol")}
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+def replace_subcircuit(text, name, replacement):
+    """TEXT with the subcircuit NAME replaced by the one in REPLACEMENT."""
+    def span(lines):
+        starts = [i for i, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", name.lower()]]
+        ends = [i for i, line in enumerate(lines)
+                if line.lower().split()[:2] == [".ends", name.lower()]]
+        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+            raise sim.SimulationError(f"no single subcircuit {name}")
+        return starts[0], ends[0]
+
+    lines, new = text.splitlines(), replacement.splitlines()
+    start, end = span(lines)
+    new_start, new_end = span(new)
+    return "\n".join(lines[:start] + new[new_start:new_end + 1] + lines[end + 1:]) + "\n"
+
+
+def with_fingers(env, folder):
+    """ENV with the integrator as Magic extracted it, finger by finger."""
+    if not FINGERS.exists():
+        raise sim.SimulationError(f"no {FINGERS.relative_to(sim.ROOT)}; run make layout")
+    text = replace_subcircuit(Path(env["netlist"]).read_text(), "munas_integrator",
+                              FINGERS.read_text())
+    path = Path(folder) / "cells_fingers.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return dict(env, netlist=str(path.resolve()))
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def conversion(env, trim, folder, settings):
+    """vout held for the CDAC, the vin amplitude over the integrated periods
+    and the code of one trimmed conversion."""
+    fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
+    vdd = env["vdd"]
+    deck_settings = {key: settings[key] for key in DECK_SETTINGS["conversion"] if key in settings}
+    _, cpu = sim.run_deck(channel.macro_deck(env, fsig, vpk, nsteps, trim, 0, False, tstop=6e-6,
+                                             **deck_settings), folder, "conversion")
+    time, waves, dones = channel.load(folder, vdd)
+    if dones.size == 0:
+        raise sim.SimulationError(f"the conversion in {folder} never finished")
+    rises, falls = channel.conversion_window(time, waves, dones[0], vdd)
+    return {"vout": channel.held_output(time, waves, dones[0]),
+            "amplitude": sim.tone_amplitude(time, waves["vin"], rises[0] - 2 / fsig, falls[-1], fsig),
+            "code": channel.code_at(time, waves, dones[0] + 5e-9, vdd) / 4.0}, cpu
+
+
+def front_end(env, trim, folder, settings):
+    """Edge errors, held X difference, line delay and X offset of one
+    front-end transient at the trimmed code."""
+    fsig, vpk = env["fsig"], env["vpk"]
+    deck_settings = {key: settings[key] for key in DECK_SETTINGS["front_end"] if key in settings}
+    if settings.get("session"):
+        text = frontend.deck(env, fsig, vpk, [], "check", **deck_settings)
+        with sim.Session(text, folder, "frontend_check") as session:
+            session.command(*frontend.code_run(trim, "check", env["vdd"], frontend.TSTEP,
+                                               frontend.MEASURED_STOP / fsig))
+        cpu = session.cpu
+    else:
+        text = frontend.deck(env, fsig, vpk, [trim], "check", **deck_settings)
+        _, cpu = sim.run_deck(text, folder, "frontend_check")
+    time, waves = sim.read_wrdata(Path(folder) / f"frontend_check_{trim}.txt", frontend.NAMES)
+    errors = frontend.edge_errors(time, waves, fsig, env["vdd"])
+    held = frontend.held_difference(time, waves, fsig, env["vdd"])
+    if errors is None or held is None:
+        raise sim.SimulationError(f"no sampling edge at code {trim} in {folder}")
+    end = time[-1] - 0.5 / fsig
+    return {"edge_peak": errors[0], "edge_trough": errors[1], "held": held[0],
+            "line": frontend.line_delay(time, waves, fsig, env["vdd"]),
+            "x_offset": sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end)}, cpu
+
+
+def shifts(kind, without, with_it):
+    if kind == "conversion":
+        return {"vout_shift_mv": abs(with_it["vout"] - without["vout"]) * 1e3,
+                "vin_amplitude_shift_pct": 100.0 * abs(with_it["amplitude"] - without["amplitude"])
+                / without["amplitude"],
+                "code_shift_lsb": abs(with_it["code"] - without["code"])}
+    return {"edge_shift_ns": max(abs(with_it[key] - without[key])
+                                 for key in ("edge_peak", "edge_trough")) * 1e9,
+            "held_shift_mv": abs(with_it["held"] - without["held"]) * 1e3,
+            "held_shift_pct": 100.0 * abs(with_it["held"] - without["held"]) / abs(without["held"]),
+            "line_shift_ns": abs(with_it["line"] - without["line"]) * 1e9,
+            "x_offset_shift_mv": abs(with_it["x_offset"] - without["x_offset"]) * 1e3}
+
+
+def run(env, folder, saving, only=None):
+    """Comparison of one SAVING, on the runs that it can move or on ONLY."""
+    if saving not in SAVINGS:
+        raise sim.SimulationError(f"no saving {saving}; savings: {', '.join(SAVINGS)}")
+    folder = Path(folder)
+    without, with_it, kinds = SAVINGS[saving]
+    if only is not None:
+        if only not in kinds:
+            raise sim.SimulationError(f"the {saving} saving moves no {only} run")
+        kinds = (only,)
+    _, trim, _ = frontend.search(env, env["fsig"], env["vpk"], folder / "trim")
+    figures = {"trim_code": trim}
+    runners = {"conversion": conversion, "front_end": front_end}
+    for kind in kinds:
+        outcome = {}
+        for tag, settings in (("without", without), ("with", with_it)):
+            run_folder = folder / f"{kind}_{tag}"
+            run_env = with_fingers(env, run_folder) if settings.get("fingers") else env
+            outcome[tag], cpu = runners[kind](run_env, trim, run_folder, settings)
+            figures[f"cpu_{kind}_{tag}_s"] = cpu
+        figures.update({f"{kind}_{name}": value
+                        for name, value in shifts(kind, outcome["without"], outcome["with"]).items()})
+        if kind == "conversion":
+            figures["conversion_code_without"] = outcome["without"]["code"]
+            figures["conversion_vout_without_mv"] = outcome["without"]["vout"] * 1e3
+    if not all(np.isfinite(value) for value in figures.values()):
+        raise sim.SimulationError("a comparison figure is not finite")
+    return figures
+
+
+if __name__ == "__main__":
+    if len(sys.argv) not in (2, 3):
+        print("usage: saving_check.py " + "|".join(SAVINGS) + " [conversion|front_end]",
+              file=sys.stderr)
+        sys.exit(2)
+    sim.bench_main("saving check",
+                   lambda env, folder: run(env, folder, sys.argv[1], *sys.argv[2:]),
+                   ("fsig", "vpk", "nsteps"))

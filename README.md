@@ -70,11 +70,11 @@ Convert a 300 mV tone at 17.5 MHz at the typical corner and print the code:
 
 The demo runs the channel bench at `tt`: the trim search on the front end, one offset conversion with the tone off and one transient with an untrimmed and a trimmed conversion. It takes about 25 CPU minutes and prints, among its figures, `code_trimmed` (in LSB, after the offset), `ideal_code` from the amplitude measured at `vin`, and `error_pct`.
 
-The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (`make layout` writes `build/layout/munas_integrator.gds`, `make layout-plot` redraws `doc/munas_integrator_layout.png`). Every bench of `signoff/munas.toml` simulates the integrator from its extracted layout (capacitance only), and `signoff/integrator.toml` checks the layout itself (DRC, LVS, extraction, settling). Each block's shortest bench at the crossed corners runs with `make crossed-corners`, outside CI (`doc/crossed_corners.rst`).
+The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (`make layout` writes `build/layout/munas_integrator.gds`, `make layout-plot` redraws `doc/munas_integrator_layout.png`). Every bench of `signoff/munas.toml` simulates the integrator from its extracted layout (capacitance only): `make layout` also takes Magic's extraction as `signoff extract` writes it and merges the fingers of each device into one device with its total width and `nf` (`tools/merge_fingers.py`, `build/layout/munas_integrator_merged.spice`), which signoff matches against the schematic before the benches use it. `signoff/integrator.toml` checks the layout itself (DRC, LVS, extraction, settling) on Magic's own netlist. Each block's shortest bench at the crossed corners runs with `make crossed-corners`, outside CI (`doc/crossed_corners.rst`).
 
 The channel model is `model/`, and its bench `model` runs the blocks at a corner, builds the model from them, runs the tester's trim procedure on it and sets its code against one conversion of the whole macro on transistors (`signoff sim signoff/munas.toml model --corner tt`, about 15 CPU minutes). The control logic's self-checking testbench and reset test run with `make logic-bench`, and its OpenROAD flow with `make logic-flow` (about 3 minutes on 2 cores). `make datasheet-plots` redraws the datasheet's plots from a sign-off run's folders.
 
-The check of ngspice's XSPICE time-step tolerance that the channel decks rely on is `make xtrtol-check`, which compares one conversion with and without `xtrtol = 7` at 100 mV and 20 MHz at `tt` and `ss_cold`.
+Each simulation saving that the channel benches rely on is checked by `make saving-check` (`benches/saving_check.py`), which at 100 mV and 20 MHz at `tt` and `ss_cold` runs one conversion of the whole macro and one front-end transient at the trimmed code with and without the saving and prints how far `vout`, the `vin` amplitude, the edges and the held X difference moved. The savings are `xtrtol = 7`, the merged fingers, one ngspice session for each trim search and a relative tolerance of 1e-3 for the trim runs; device bypass and DC pins through 1 kOhm are in the check too, and are not used (`doc/cpu_budget.rst`).
 
 Build everything from source and run the checks, as CI does:
 
@@ -95,7 +95,7 @@ The tree below holds every source. Generated netlists and reports go to `build/`
 | `model/` | the channel model (`channel.py`), the CDAC and comparator (`adc.py`) and the tester's trim procedure (`trim.py`), on NumPy and SciPy |
 | `flow/` | the Yosys script that maps the logic to `sky130_fd_sc_hd`, and the OpenROAD flow of `munas_ctrl` (`logic_flow.py`, settings in `munas_ctrl/`) |
 | `benches/` | ngspice decks, command benches and the shared tank |
-| `tools/` | the gate-netlist writer and the datasheet's plot script |
+| `tools/` | the gate-netlist writer, the finger merger of the extracted integrator and the datasheet's plot script |
 | `signoff/` | the locked limits, the configurations (`munas.toml`, and `integrator.toml` for the drawn integrator) and `pending` |
 | `tests/` | unit tests of the measures and the gate writer, test inputs in `cases/`, planted faults |
 | `doc/` | datasheet with its plots, design review record, CPU budget, design failure notes, crossed-corner record |
