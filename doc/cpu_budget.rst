@@ -91,22 +91,20 @@ time of the run with the saving against the run without it.
      - ``vout`` 0.052 mV, amplitude 0.007% at ``ss_cold``; 0.028 mV and
        0.005% at ``tt`` in the first check
      - conversion 41% less at ``ss_cold``
-   * - Relative tolerance 1e-3 in place of the header's 1e-4 for the trim
-       search and the settled-X run
-     - edges 0.075 ns, held difference 0.049%, line delay 0.0012 ns, X
-       0.052 mV
-     - front end 31 to 35% less
-   * - @@INTEGRATING@@
-     - @@INTEGRATING_SHIFT@@
-     - @@INTEGRATING_CPU@@
-   * - Every transient of a trim search in one ngspice session (pipe
-       mode), one expansion of the circuit and one mismatch draw for all of
-       them
-     - @@SESSION@@
-     - one expansion a search in place of three to five
+   * - Every transient of a trim search, and the edge bench's settled-X
+       run, in one ngspice session (pipe mode): one expansion of the
+       circuit and one mismatch draw for all of them
+     - none at ``tt``: the edges, held difference, line delay and X of the
+       transient at the trimmed code are equal to the last digit
+     - one expansion a search in place of three to five (about 20 s each
+       on the front end)
 
 The model bench no longer runs the integrator's driven steps, whose gain
-it only printed beside the gain from the phase generator's own phases.
+it only printed beside the gain from the phase generator's own phases. The
+integrator step deck, which simulates the merged integrator in
+``signoff/munas.toml``, took 38.9 CPU s at ``tt`` against 95.8 s on
+Magic's own netlist in ``signoff/integrator.toml`` (``signoff sim``, one
+run each, 2026-12-21).
 
 3 Savings tried and not used
 ============================
@@ -130,6 +128,15 @@ The savings below were run through the same check and failed it.
        operating point took another path (true gmin stepping), the phase
        generator started in another state and X swung 121 mV, which moved
        the edges by 0.94 ns.
+   * - Relative tolerance 1e-3 in place of the header's 1e-4 for the
+       front-end runs
+     - The front-end transient at the trimmed code took 31 to 35% less CPU
+       and moved its edges by up to 0.075 ns, the held difference by
+       0.049% and X by 0.052 mV. In a whole sign-off run that shift turned
+       a near tie of the trim at ``ss_cold`` and 20 MHz (sums of squared
+       edge errors 0.31 and 0.42 ns2 for codes 6 and 5 at 1e-4, 0.36 and
+       0.35 at 1e-3) to code 5, and 100 mV then read -3.68% against -2.61%
+       at code 6.
    * - Relative tolerance 1e-3 for the macro
      - The control logic's co-simulation stopped with "time reversal" in
        Icarus at 0.637 us at both corners, because a rejected time point

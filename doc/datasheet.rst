@@ -207,7 +207,10 @@ transistors at each corner, and those of section 4.7 from RTL simulation
 and the OpenROAD flow. Where the source is given as extracted, the integrator and its OTA are simulated from their
 extracted layout (capacitance only) and every other block from its xschem
 netlist with junction areas and estimated wire loads. A row's figure is its worst over
-the corners with the range over them.
+the corners with the range over them. The status of
+``integrator_settling_extracted`` comes from the clean-clone CI run of
+2026-12-21, which signed off ``signoff/integrator.toml`` (SIGNOFF PASS) with
+the same settling figures.
 
 4.1 Operating conditions
 ------------------------
@@ -258,7 +261,7 @@ Row                                Limit       Figure (range)             Corner
 ``untrimmed_100mv_20mhz``          printed     19.9 % (0.98 to 19.9)      ``ss_cold``         ``channel``           extracted   printed
 ``untrimmed_500mv_15mhz``          printed     1.72 % (0.14 to 1.72)      ``ff_cold``         ``channel``           extracted   printed
 ``integrator_settling``            max 30 ns   29.34 ns (12.17 to 29.34)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
-``integrator_settling_extracted``  max 30 ns   29.33 ns (12.16 to 29.33)  ``ss_hot``, N = 1   ``integrator_step``   extracted   open
+``integrator_settling_extracted``  max 30 ns   29.33 ns (12.16 to 29.33)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
                                                                                               of the integrator
                                                                                               configuration
 ``sampling_edge``                  max 1 ns    0.53 ns (0.35 to 0.53)     ``tt``, 15 MHz      ``edge``              extracted   met
@@ -599,9 +602,6 @@ list with its best figure.
      - The X-side gates track slowly at ``ss_cold``. The spread of 3.6% is
        wider than the plan's 0.8% gain-spread line. The ``Ci`` fraction
        centres the corners, so the row is met at both ends.
-   * - ``integrator_settling_extracted``
-     - 29.33 ns at ``ss_hot``.
-     - Open while the CDAC, the bench's load, is not drawn.
    * - Tank load
      - ``vin`` 1.23% below the nominal peak at ``ss_cold``, 100 mV and
        20 MHz.

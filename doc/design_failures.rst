@@ -484,8 +484,7 @@ by an inverter. The scratch decks named below drive the line and
    At a relative tolerance of 1e-3 the conversion of the whole macro
    stopped at 0.637 us at ``tt`` and ``ss_cold`` with "time reversal in
    Icarus Shim VPI", because a rejected time point went back past an event
-   that Icarus had already taken. The macro decks keep the header's 1e-4;
-   only front-end decks, which hold no co-simulated logic, use 1e-3.
+   that Icarus had already taken. The macro decks keep the header's 1e-4.
 
 5.17 Model check outside signoff
    Decks copied out of a run folder and run by hand stopped at ``ss_cold``
@@ -499,6 +498,16 @@ by an inverter. The scratch decks named below drive the line and
    mismatch bench prints its total ``cpu_s`` beside its parts, so each seed
    appeared at twice its cost (about 1000 against 500 s). The report now
    takes a bench's total where it prints one.
+
+5.19 Trim flipped by a looser tolerance
+   With the trim search at a relative tolerance of 1e-3, which moved the
+   front end's edges by at most 0.075 ns in the saving check, the channel
+   bench at ``ss_cold``, 100 mV and 20 MHz chose code 5 in place of 6 and
+   read -3.68%, over the 3% of ``code_100mv_20mhz`` (sign-off run of
+   2026-12-21 in the working tree). The two codes were nearly tied (sums of
+   squared edge errors 0.31 and 0.42 ns2 at 1e-4, 0.36 and 0.35 at 1e-3),
+   and at ``ss_cold`` the reading moves about 1% with one code, which the
+   slow tracking there explains. The trim search keeps the header's 1e-4.
 
 6 CDAC and comparator bench
 ===========================

@@ -263,7 +263,7 @@ the test or run that covers it.
      - ``xtrtol`` is set only where ``vout`` at the end of integration moves
        by at most 0.1 mV and the ``vin`` amplitude by at most 0.05% at
        100 mV and 20 MHz, at ``tt`` and ``ss_cold``.
-     - ``make xtrtol-check``, recorded in the CPU budget.
+     - ``make saving-check`` (saving ``xtrtol``), recorded in the CPU budget.
    * - DR-22
      - The gate-level power bench capped its step at 50 ps and was set at
        15 CPU minutes.
@@ -412,12 +412,14 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
      - CI took 90 to 94 minutes of wall time on 8 cores against the 120
        after which nothing lands.
      - serious
-     - Fixed. The integrator's fingers are merged in the benches' netlist,
-       each trim search runs in one ngspice session on one expansion of
-       its circuit, and the trim and settled-X runs use a relative
-       tolerance of 1e-3. Each saving was compared with a run without it
-       (CPU budget).
-     - CI's wall time and each run's CPU time in its report.
+     - Partly fixed. The integrator's fingers are merged in the benches'
+       netlist, each trim search runs in one ngspice session on one
+       expansion of its circuit, and the model bench drops the driven
+       integrator steps. Each saving was compared with a run without it
+       (CPU budget). CI is still over 70 minutes on the present CI machine,
+       whose cores are about half as fast as before.
+     - CI's wall time and each run's CPU time in its report (pending
+       ``channel-cost``).
    * - DR-27
      - ``integrator_settling_extracted`` was held open because the analog
        configuration listed the undrawn CDAC.
@@ -467,8 +469,8 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
    * - DR-34
      - The CI targets did not follow from the measured causes.
      - moderate
-     - Fixed with DR-26. The per-bench targets of the plan are compared
-       with the measured runs in the CPU budget.
+     - Partly fixed with DR-26. The per-bench targets of the plan are
+       compared with the measured runs in the CPU budget.
      - CI's wall time and each run's CPU time in its report.
    * - DR-35
      - The 40-LSB pedestal covers the comparator's offset at about 2.5
