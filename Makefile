@@ -107,7 +107,8 @@ demo: all
 
 # Each simulation saving of the channel benches against a run without it,
 # recorded in the CPU budget before the benches rely on it
-SAVINGS := saving_xtrtol saving_bypass saving_fingers saving_pins saving_reltol saving_session
+SAVINGS := saving_xtrtol saving_bypass saving_fingers saving_pins saving_reltol saving_session \
+           saving_integrating_reltol
 
 saving-check: all
 	for corner in tt ss_cold; do \

@@ -23,7 +23,8 @@ def run(env, folder):
     folder = Path(folder)
     figures = {}
 
-    results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES, settle=True)
+    results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES, settle=True,
+                                         reltol=frontend.LOOSE_RELTOL)
     best = results[trim]
     figures["trim_code"] = trim
     figures["edge_peak_ns"] = best["peak"] * 1e9

@@ -30,13 +30,17 @@ def gload(fsig):
 
 
 # Simulator settings of the front-end and macro decks, each compared with
-# runs without it (CPU budget). Device bypass, DC pins through 1 kOhm in
-# place of kit buffers and a relative tolerance of 1e-3 are not used: the
-# first two sent the operating point another way at ss_cold, and the third
-# moved the edges enough to flip a near tie of the trim there.
+# runs without it (CPU budget). Device bypass and DC pins through 1 kOhm in
+# place of kit buffers sent the operating point another way at ss_cold, and
+# a relative tolerance of 1e-3 moved the edges enough to flip a near tie of
+# the trim there, so a trim search whose code sets a reading keeps the
+# header's 1e-4, and so do the integrating runs, whose gain it moved 0.24%.
+# The edge bench's search, whose rows are the edges themselves, and its
+# settled-X run take 1e-3.
 RELTOL = None
 BYPASS = False
 BUFFERED_PINS = True
+LOOSE_RELTOL = 1e-3
 
 
 def options(bypass=BYPASS, reltol=RELTOL):
@@ -275,7 +279,8 @@ def settled_x_offset(env, fsig, folder, code, session):
     X_SETTLE at CODE, with the samplers dumping, run in SESSION. The trim
     runs end while X still carries the start of the tone and the first
     kicks of the samplers, which decay with Rhp * Chp."""
-    session.command(*code_run(code, "settled", env["vdd"], X_TSTEP, X_SETTLE))
+    session.command(f"option reltol={LOOSE_RELTOL:g}",
+                    *code_run(code, "settled", env["vdd"], X_TSTEP, X_SETTLE))
     time, waves = sim.read_wrdata(Path(folder) / f"frontend_settled_{code}.txt", NAMES)
     end = time[-1]
     if end < 0.99 * X_SETTLE:
@@ -421,17 +426,19 @@ def next_code(results, code, lsb):
     return neighbour
 
 
-def search(env, fsig, vpk, folder, extra_codes=(), settle=False):
+def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL):
     """Trim search on two pairs of codes and a check: the first pair, at the
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
     than half an LSB. EXTRA_CODES are run with the first pair. Every
     transient runs in one ngspice session on one expansion of the circuit.
     With SETTLE the chosen code's result also holds settled_x_offset, from a
-    transient of X_SETTLE in the same session."""
+    transient of X_SETTLE in the same session. RELTOL sets the search's
+    relative tolerance where no reading depends on the code chosen."""
     results = {}
     folder = Path(folder)
-    with sim.Session(deck(env, fsig, vpk, [], "search"), folder, "frontend_search") as session:
+    with sim.Session(deck(env, fsig, vpk, [], "search", reltol=reltol), folder,
+                     "frontend_search") as session:
 
         def run(codes, tag):
             codes = [code for code in codes if code not in results]

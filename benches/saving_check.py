@@ -27,6 +27,7 @@ SAVINGS = {
     "pins":    ({"buffered": True}, {"buffered": False}, ("front_end",)),
     "reltol":  ({"reltol": None}, {"reltol": 1e-3}, ("conversion", "front_end")),
     "session": ({"session": False}, {"session": True}, ("front_end",)),
+    "integrating_reltol": ({"reltol": None}, {"reltol": 1e-3}, ("integrating",)),
 }
 DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol"),
                  "front_end": ("bypass", "buffered", "reltol")}
@@ -109,7 +110,22 @@ def front_end(env, trim, folder, settings):
             "x_offset": sim.window_mean(time, waves["x"] - waves["vref"], end - 2 / fsig, end)}, cpu
 
 
+def integrating(env, trim, folder, settings):
+    """Gain from the held X difference to the fall of vout a step, the mean
+    fall a step in offset mode and vout - vref before the first transfer in
+    offset mode, from the integrating runs at the trimmed code."""
+    run, cpu = frontend.integrating_run(env, env["fsig"], env["vpk"], folder, trim,
+                                        reltol=settings.get("reltol"))
+    gain = (np.mean(run["falls"]) - run["offset_fall"]) / np.mean(run["differences"])
+    return {"gain": float(gain), "offset_fall": run["offset_fall"],
+            "offset_start": run["offset_start"]}, cpu
+
+
 def shifts(kind, without, with_it):
+    if kind == "integrating":
+        return {"gain_shift_pct": 100.0 * abs(with_it["gain"] - without["gain"]) / without["gain"],
+                "offset_fall_shift_uv": abs(with_it["offset_fall"] - without["offset_fall"]) * 1e6,
+                "offset_start_shift_uv": abs(with_it["offset_start"] - without["offset_start"]) * 1e6}
     if kind == "conversion":
         return {"vout_shift_mv": abs(with_it["vout"] - without["vout"]) * 1e3,
                 "vin_amplitude_shift_pct": 100.0 * abs(with_it["amplitude"] - without["amplitude"])
@@ -135,7 +151,7 @@ def run(env, folder, saving, only=None):
         kinds = (only,)
     _, trim, _ = frontend.search(env, env["fsig"], env["vpk"], folder / "trim")
     figures = {"trim_code": trim}
-    runners = {"conversion": conversion, "front_end": front_end}
+    runners = {"conversion": conversion, "front_end": front_end, "integrating": integrating}
     for kind in kinds:
         outcome = {}
         for tag, settings in (("without", without), ("with", with_it)):

@@ -14,7 +14,10 @@ deck took 88 to 94 s a corner against 43 to 49 s before, so figures of the
 two machines are not compared one to one.
 
 The table below gives each large bench's cost per run before and after the
-savings of section 2, beside the target of the plan.
+savings of section 2, beside the target of the plan. The figures after the
+savings come from the clean-clone CI run of 2026-12-21, which had every
+saving of section 2 except the edge bench's relative tolerance of 1e-3,
+added after it.
 
 .. list-table::
    :header-rows: 1
@@ -23,29 +26,29 @@ savings of section 2, beside the target of the plan.
    * - Bench
      - What one run holds
      - Before (CI of 2026-12-20, earlier machine)
-     - After (@@RUN@@)
+     - After (clean-clone CI of 2026-12-21, this machine)
      - Target
    * - ``mismatch``
      - trim search, integrator steps, comparator offset, the model's
        integrating runs and nominal block runs
      - 432 to 533 s as printed (the report counted each seed twice)
-     - @@MISMATCH@@
+     - 609 to 723 s
      - 7 min
    * - ``channel``
      - trim search, offset conversion, untrimmed and trimmed conversions
      - 1293 to 1931 s of wall time
-     - @@CHANNEL@@
+     - 1667 to 2719 s
      - 18 min
    * - ``model``
      - blocks at the corner, one conversion, the blocks again at 27 C
      - 967 to 1623 s
-     - @@MODEL@@
+     - 1310 to 2268 s
      - 15 min
    * - ``edge``
      - trim search with codes 0, 15, 16 and 31, 2 us run for the settled
        X, squarer over amplitude
      - 491 to 741 s of wall time
-     - @@EDGE@@
+     - 769 to 865 s at ``tt``
      - 7 min
 
 The measured causes were these. In a 225 ns front-end transient at ``tt``
@@ -91,6 +94,12 @@ time of the run with the saving against the run without it.
      - ``vout`` 0.052 mV, amplitude 0.007% at ``ss_cold``; 0.028 mV and
        0.005% at ``tt`` in the first check
      - conversion 41% less at ``ss_cold``
+   * - Relative tolerance 1e-3 in place of the header's 1e-4 for the edge
+       bench's trim search, whose rows are the edges themselves, and its
+       settled-X run
+     - edges 0.075 ns, held difference 0.049%, line delay 0.0012 ns, X
+       0.052 mV
+     - front end 31 to 35% less
    * - Every transient of a trim search, and the edge bench's settled-X
        run, in one ngspice session (pipe mode): one expansion of the
        circuit and one mismatch draw for all of them
@@ -128,8 +137,7 @@ The savings below were run through the same check and failed it.
        operating point took another path (true gmin stepping), the phase
        generator started in another state and X swung 121 mV, which moved
        the edges by 0.94 ns.
-   * - Relative tolerance 1e-3 in place of the header's 1e-4 for the
-       front-end runs
+   * - Relative tolerance 1e-3 for the trim search
      - The front-end transient at the trimmed code took 31 to 35% less CPU
        and moved its edges by up to 0.075 ns, the held difference by
        0.049% and X by 0.052 mV. In a whole sign-off run that shift turned
@@ -137,6 +145,12 @@ The savings below were run through the same check and failed it.
        edge errors 0.31 and 0.42 ns2 for codes 6 and 5 at 1e-4, 0.36 and
        0.35 at 1e-3) to code 5, and 100 mV then read -3.68% against -2.61%
        at code 6.
+   * - Relative tolerance 1e-3 for the integrating runs of the model and
+       mismatch benches
+     - 22 to 25% less CPU, but the gain from the held X difference to the
+       fall of ``vout`` moved 0.24% at ``tt`` (0.07% at ``ss_cold``) and
+       the fall a step in offset mode 34 uV, more than the 0.1 mV that
+       ``vout`` may move over a conversion.
    * - Relative tolerance 1e-3 for the macro
      - The control logic's co-simulation stopped with "time reversal" in
        Icarus at 0.637 us at both corners, because a rejected time point
@@ -155,4 +169,16 @@ CI run of 2026-12-20 counted each mismatch seed twice, its total and its
 parts, which is why a seed seemed to cost twice what the bench printed; it
 now takes the total where a bench prints one.
 
-@@CI@@
+The clean-clone ``.ci/run`` of 2026-12-21 started with
+``signoff/integrator.toml``, which was signed off (SIGNOFF PASS) within its
+first 3 minutes. ``signoff run`` of ``signoff/munas.toml`` takes its runs in
+the order of the locked rows, so the nine channel runs start first and the
+power bench, a single run of about 22 minutes, only after the channel,
+model, mismatch, integrator step, edge, comparator noise and ADC model runs.
+In that run the power bench started 109 minutes after the start, when the
+finished runs held 49500 CPU s, and the run was still going at 115 minutes,
+when these figures were taken. With every run and fault, the CI run needs
+about 56000 CPU s on this machine, over 115 minutes on 8 cores at best,
+against the 70 minutes of the plan and the 120 after which nothing lands.
+The edge bench's relative tolerance takes about 2800 CPU s off that, which
+is not enough (pending ``channel-cost``).

@@ -414,8 +414,9 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
      - serious
      - Partly fixed. The integrator's fingers are merged in the benches'
        netlist, each trim search runs in one ngspice session on one
-       expansion of its circuit, and the model bench drops the driven
-       integrator steps. Each saving was compared with a run without it
+       expansion of its circuit, the edge bench's runs take a relative
+       tolerance of 1e-3, and the model bench drops the driven integrator
+       steps. Each saving was compared with a run without it
        (CPU budget). CI is still over 70 minutes on the present CI machine,
        whose cores are about half as fast as before.
      - CI's wall time and each run's CPU time in its report (pending
