@@ -107,7 +107,11 @@ class Session:
         self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command("set noaskquit")
+        try:
+            self.command("set noaskquit")
+        except SimulationError:
+            self.__exit__(SimulationError, None, None)
+            raise
 
     def command(self, *lines):
         """Send LINES and return what ngspice printed for them."""

@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import channel  # noqa: E402
+import comparator_noise  # noqa: E402
 import frontend  # noqa: E402
 import munas_sim as sim  # noqa: E402
 
@@ -38,19 +39,14 @@ DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol"),
 # ----------------------------------------------------------------------------
 def replace_subcircuit(text, name, replacement):
     """TEXT with the subcircuit NAME replaced by the one in REPLACEMENT."""
-    def span(lines):
-        starts = [i for i, line in enumerate(lines)
-                  if line.lower().split()[:2] == [".subckt", name.lower()]]
-        ends = [i for i, line in enumerate(lines)
-                if line.lower().split()[:2] == [".ends", name.lower()]]
-        if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-            raise sim.SimulationError(f"no single subcircuit {name}")
-        return starts[0], ends[0]
-
-    lines, new = text.splitlines(), replacement.splitlines()
-    start, end = span(lines)
-    new_start, new_end = span(new)
-    return "\n".join(lines[:start] + new[new_start:new_end + 1] + lines[end + 1:]) + "\n"
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name.lower()]]
+    ends = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".ends", name.lower()]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise sim.SimulationError(f"no single subcircuit {name}")
+    ports, body = comparator_noise.subcircuit(replacement, name)
+    new = [f".subckt {name} " + " ".join(ports), *body, f".ends {name}"]
+    return "\n".join(lines[:starts[0]] + new + lines[ends[0] + 1:]) + "\n"
 
 
 def with_fingers(env, folder):

@@ -68,7 +68,9 @@ generator, the SAR clock and the logic set the step, not ``tmax``.
 ==========================
 
 Each saving was compared with a run without it by ``make saving-check``
-(``benches/saving_check.py``): at 100 mV and 20 MHz, at ``tt`` and
+(``benches/saving_check.py``, runs of 2026-12-21 with the integrator from
+its extracted layout and every other block from its schematic): at 100 mV
+and 20 MHz, at ``tt`` and
 ``ss_cold``, one trimmed conversion of the whole macro (``vout`` held for
 the CDAC, the ``vin`` amplitude over the integrated periods, the code) and
 one front-end transient at the trimmed code (peak and trough edge errors,
