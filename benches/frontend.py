@@ -243,19 +243,13 @@ def squarer_delay(time, waves, fsig, vdd):
 NAMES = ["vin", "sq", "dl", "sbp", "sbn", "sxp", "sxn", "x", "vref"]
 
 
-def sweep(env, fsig, vpk, folder, codes, tag, session=None):
+def sweep(env, fsig, vpk, folder, codes, tag, session):
     """Line delay, squarer delay, X offset and, where the line is short
-    enough to make sampling pulses, the edge errors for every code. With a
-    SESSION on the front-end circuit the transients run there, and their
-    CPU time is the session's."""
+    enough to make sampling pulses, the edge errors for every code, from
+    transients run in SESSION on the front-end circuit."""
     folder = Path(folder)
-    cpu = 0.0
-    if session is None:
-        _, cpu = sim.run_deck(deck(env, fsig, vpk, codes, tag), folder, "frontend_" + tag)
-    else:
-        tstop = MEASURED_STOP / fsig
-        for code in codes:
-            session.command(*code_run(code, tag, env["vdd"], TSTEP, tstop))
+    for code in codes:
+        session.command(*code_run(code, tag, env["vdd"], TSTEP, MEASURED_STOP / fsig))
     results = {}
     for code in codes:
         time, waves = sim.read_wrdata(folder / f"frontend_{tag}_{code}.txt", NAMES)
@@ -271,7 +265,7 @@ def sweep(env, fsig, vpk, folder, codes, tag, session=None):
                          "squarer": squarer_delay(time, waves, fsig, env["vdd"]),
                          "x_offset": sim.window_mean(time, waves["x"] - waves["vref"],
                                                      end - 2 / fsig, end)}
-    return results, cpu
+    return results
 
 
 def settled_x_offset(env, fsig, folder, code, session):
@@ -443,7 +437,7 @@ def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL):
         def run(codes, tag):
             codes = [code for code in codes if code not in results]
             if codes:
-                more, _ = sweep(env, fsig, vpk, folder, codes, tag, session)
+                more = sweep(env, fsig, vpk, folder, codes, tag, session)
                 results.update(more)
 
         run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")
