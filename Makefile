@@ -94,11 +94,27 @@ build/gates/munas_ctrl_gates.spice: build/gates/munas_ctrl.json tools/gates_to_s
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' own configurations are signed off alongside the macro's,
+# whose runs take most of the time, and their output follows it.
+MAIN_CONFIG := signoff/munas.toml
+SIDE_CONFIGS := $(filter-out $(LIMITS) $(MAIN_CONFIG),$(CONFIGS))
+
 test: all unit
 	@status=0; \
-	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    rm -f build/$$name.signoff.log build/$$name.signoff.status; \
+	    ( signoff run $$config > build/$$name.signoff.log 2>&1; \
+	      echo $$? > build/$$name.signoff.status ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	signoff run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config (alongside the above)"; \
+	    cat build/$$name.signoff.log || status=1; \
+	    [ "$$(cat build/$$name.signoff.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 
@@ -108,6 +124,7 @@ demo: all
 # Each simulation saving of the channel benches against a run without it,
 # recorded in the CPU budget before the benches rely on it
 SAVINGS := saving_xtrtol saving_bypass saving_fingers saving_pins saving_reltol saving_session \
+           saving_chgtol saving_output_buffers saving_tstep_0p2 saving_tstep_0p5 \
            saving_integrating_reltol
 
 saving-check: all

@@ -46,7 +46,8 @@ def levels(prefix, value, width, vdd):
 
 
 def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, tstop=12e-6,
-               xtrtol=XTRTOL, bypass=frontend.BYPASS, reltol=frontend.RELTOL):
+               xtrtol=XTRTOL, bypass=frontend.BYPASS, reltol=frontend.RELTOL,
+               chgtol=None, top=None):
     """The whole macro on the tank. SECOND, when given, holds the trim and
     offset code set after the first conversion."""
     vdd = env["vdd"]
@@ -67,9 +68,9 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {sim.ROOT}/spice/munas_analog.spice",
-             f".include {sim.ROOT}/spice/munas.spice",
+             f".include {top or sim.ROOT / 'spice' / 'munas.spice'}",
              f".include {sim.ROOT}/benches/tank.inc",
-             frontend.options(bypass, reltol),
+             frontend.options(bypass, reltol, chgtol),
              "",
              "* logic bridges and the control logic",
              f".model munas_logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "

@@ -41,12 +41,23 @@ RELTOL = None
 BYPASS = False
 BUFFERED_PINS = True
 LOOSE_RELTOL = 1e-3
+# Charge tolerance of the time-step control of the front-end decks (trim
+# searches and integrating runs), twice ngspice's 1e-14 C. It loosens the
+# allowed local error only where a charge is below it (the logic's and the
+# switches' small nodes), and leaves the Newton tolerance and the MIM
+# capacitors of X, Cs, Ci and the CDAC as they were. On the whole macro it
+# moved vout by 0.23 mV at ss_cold, so the macro keeps ngspice's own; the
+# edge bench's relative tolerance of 1e-3 already gives what it would
+# (CPU budget).
+CHGTOL = 2e-14
 
 
-def options(bypass=BYPASS, reltol=RELTOL):
-    """The deck's .option line; RELTOL None keeps the sign-off header's."""
+def options(bypass=BYPASS, reltol=RELTOL, chgtol=None):
+    """The deck's .option line; RELTOL or CHGTOL None keeps the sign-off
+    header's or ngspice's own."""
     return (".option klu" + (" bypass=1" if bypass else "")
-            + (f" reltol={reltol:g}" if reltol is not None else ""))
+            + (f" reltol={reltol:g}" if reltol is not None else "")
+            + (f" chgtol={chgtol:g}" if chgtol is not None else ""))
 
 
 def static_source(name, node, volts, buffered=True):
@@ -59,7 +70,7 @@ def static_source(name, node, volts, buffered=True):
 
 
 def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offset_run=False,
-         bypass=BYPASS, buffered=BUFFERED_PINS, reltol=RELTOL):
+         bypass=BYPASS, buffered=BUFFERED_PINS, reltol=RELTOL, chgtol=CHGTOL):
     """One deck that runs a transient for every delay code in CODES. With
     RELEASE (s) the integrator leaves reset then and integrates every step
     into eight units of Ci, and vout and phi2 are written too. OFFSET_RUN
@@ -78,7 +89,7 @@ def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offs
              f".include {env['header']}",
              f".include {env['netlist']}",
              f".include {sim.ROOT}/benches/tank.inc",
-             options(bypass, reltol),
+             options(bypass, reltol, chgtol),
              "",
              "* supplies and pins",
              f"vdd vdd 0 {vdd}",
@@ -243,13 +254,13 @@ def squarer_delay(time, waves, fsig, vdd):
 NAMES = ["vin", "sq", "dl", "sbp", "sbn", "sxp", "sxn", "x", "vref"]
 
 
-def sweep(env, fsig, vpk, folder, codes, tag, session):
+def sweep(env, fsig, vpk, folder, codes, tag, session, tstep=TSTEP):
     """Line delay, squarer delay, X offset and, where the line is short
     enough to make sampling pulses, the edge errors for every code, from
     transients run in SESSION on the front-end circuit."""
     folder = Path(folder)
     for code in codes:
-        session.command(*code_run(code, tag, env["vdd"], TSTEP, MEASURED_STOP / fsig))
+        session.command(*code_run(code, tag, env["vdd"], tstep, MEASURED_STOP / fsig))
     results = {}
     for code in codes:
         time, waves = sim.read_wrdata(folder / f"frontend_{tag}_{code}.txt", NAMES)
@@ -306,7 +317,8 @@ def step_transfers(time, waves, fsig, vdd):
     return np.array(differences), np.array(falls)
 
 
-def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, reltol=RELTOL):
+def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, reltol=RELTOL,
+                    chgtol=CHGTOL, tstep=TSTEP):
     """Timing path and integrator at CODE with the integrator released after
     the settling periods, integrating STEPS steps through the phase
     generator's own phases, once on the tone and once in offset mode with
@@ -316,8 +328,8 @@ def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, relto
     folder = Path(folder)
     release = PERIODS_SETTLE / fsig
     tstop = release + (2 * steps + 1.5) / fsig
-    text = deck(env, fsig, vpk, [code], "integrating", tstop=tstop, release=release,
-                offset_run=True, reltol=reltol)
+    text = deck(env, fsig, vpk, [code], "integrating", tstop=tstop, tstep=tstep, release=release,
+                offset_run=True, reltol=reltol, chgtol=chgtol)
     _, cpu = sim.run_deck(text, folder, "frontend_integrating")
     names = NAMES + ["vout", "phi2"]
     time, waves = sim.read_wrdata(folder / f"frontend_integrating_{code}.txt", names)
@@ -420,7 +432,8 @@ def next_code(results, code, lsb):
     return neighbour
 
 
-def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL):
+def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, chgtol=CHGTOL,
+           tstep=TSTEP):
     """Trim search on two pairs of codes and a check: the first pair, at the
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
@@ -428,16 +441,17 @@ def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL):
     transient runs in one ngspice session on one expansion of the circuit.
     With SETTLE the chosen code's result also holds settled_x_offset, from a
     transient of X_SETTLE in the same session. RELTOL sets the search's
-    relative tolerance where no reading depends on the code chosen."""
+    relative tolerance where no reading depends on the code chosen, and
+    CHGTOL its charge tolerance."""
     results = {}
     folder = Path(folder)
-    with sim.Session(deck(env, fsig, vpk, [], "search", reltol=reltol), folder,
+    with sim.Session(deck(env, fsig, vpk, [], "search", reltol=reltol, chgtol=chgtol), folder,
                      "frontend_search") as session:
 
         def run(codes, tag):
             codes = [code for code in codes if code not in results]
             if codes:
-                more = sweep(env, fsig, vpk, folder, codes, tag, session)
+                more = sweep(env, fsig, vpk, folder, codes, tag, session, tstep)
                 results.update(more)
 
         run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")

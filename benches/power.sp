@@ -14,7 +14,12 @@
 * Device bypass and reltol 1e-3 cut the gate-level run about fourfold. Over
 * the first 600 ns of this deck the mean supply power moved by 0.1% against
 * a run at reltol 1e-4 without bypass, and a 50 ps step cap moved it by 0.1%.
-.option klu bypass=1 reltol=1e-3
+* A charge tolerance of 2e-14 C and a largest step of 2 ns (tran 2n) took
+* about a third off at tt and moved the mean supply power by 0.31% (CPU
+* budget); the power is the charge drawn over the conversion, which the
+* step does not change. With bypass the operating point at ss_cold is false
+* (kit buffers at mid-rail), so this bench holds at tt only, as its row.
+.option klu bypass=1 reltol=1e-3 chgtol=2e-14
 
 *-----------------------------------------------------------------------------
 * supplies, tank and clock
@@ -55,7 +60,7 @@ xm vdd 0 vin vref ibias clk_sar low low high rst_n nsel0 nsel1
 set num_threads=1
 save i(vdd) i(vref_s) v(done)
 stop when v(done) > 0.9
-tran 0.5n 4u
+tran 2n 4u
 meas tran tdone when v(done)=0.9 rise=1
 meas tran ivdd avg i(vdd) from=20n to=tdone
 meas tran iref avg i(vref_s) from=20n to=tdone

@@ -29,9 +29,15 @@ SAVINGS = {
     "reltol":  ({"reltol": None}, {"reltol": 1e-3}, ("conversion", "front_end")),
     "session": ({"session": False}, {"session": True}, ("front_end",)),
     "integrating_reltol": ({"reltol": None}, {"reltol": 1e-3}, ("integrating",)),
+    "chgtol": ({"chgtol": None}, {"chgtol": frontend.CHGTOL},
+               ("conversion", "front_end", "integrating")),
+    "output_buffers": ({"output_buffers": True}, {"output_buffers": False}, ("conversion",)),
+    "tstep_0p2": ({"tstep": "0.1n"}, {"tstep": "0.2n"}, ("front_end", "integrating")),
+    "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": "0.5n"}, ("front_end", "integrating")),
 }
-DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol"),
-                 "front_end": ("bypass", "buffered", "reltol")}
+DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol", "chgtol"),
+                 "front_end": ("bypass", "buffered", "reltol", "chgtol", "tstep")}
+OUTPUT_PINS = [f"code{bit}" for bit in range(12)] + ["done", "no_tone"]
 
 
 # ----------------------------------------------------------------------------
@@ -61,6 +67,23 @@ def with_fingers(env, folder):
     return dict(env, netlist=str(path.resolve()))
 
 
+def with_output_buffers(folder):
+    """A copy of the macro's top level whose output pins pass kit buffers,
+    as they did before the saving; returns its path."""
+    text = (sim.ROOT / "spice" / "munas.spice").read_text()
+    direct = "+ [" + " ".join(OUTPUT_PINS[:12]) + "\n+ " + " ".join(OUTPUT_PINS[12:]) + " "
+    if text.count(direct) != 1 or text.count(".ends munas") != 1:
+        raise sim.SimulationError("the macro's output pins are not where the check expects them")
+    bridged = "+ [" + " ".join(f"r{index}" for index in range(12)) + "\n+ r12 r13 "
+    buffers = "".join(f"xb{index} r{index} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2\n"
+                      for index, pin in enumerate(OUTPUT_PINS))
+    text = text.replace(direct, bridged).replace(".ends munas", buffers + ".ends munas")
+    path = Path(folder) / "munas_output_buffers.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path.resolve()
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -70,6 +93,8 @@ def conversion(env, trim, folder, settings):
     fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
     vdd = env["vdd"]
     deck_settings = {key: settings[key] for key in DECK_SETTINGS["conversion"] if key in settings}
+    if settings.get("output_buffers"):
+        deck_settings["top"] = with_output_buffers(folder)
     _, cpu = sim.run_deck(channel.macro_deck(env, fsig, vpk, nsteps, trim, 0, False, tstop=6e-6,
                                              **deck_settings), folder, "conversion")
     time, waves, dones = channel.load(folder, vdd)
@@ -89,7 +114,8 @@ def front_end(env, trim, folder, settings):
     if settings.get("session"):
         text = frontend.deck(env, fsig, vpk, [], "check", **deck_settings)
         with sim.Session(text, folder, "frontend_check") as session:
-            session.command(*frontend.code_run(trim, "check", env["vdd"], frontend.TSTEP,
+            session.command(*frontend.code_run(trim, "check", env["vdd"],
+                                               settings.get("tstep", frontend.TSTEP),
                                                frontend.MEASURED_STOP / fsig))
         cpu = session.cpu
     else:
@@ -111,7 +137,9 @@ def integrating(env, trim, folder, settings):
     fall a step in offset mode and vout - vref before the first transfer in
     offset mode, from the integrating runs at the trimmed code."""
     run, cpu = frontend.integrating_run(env, env["fsig"], env["vpk"], folder, trim,
-                                        reltol=settings.get("reltol"))
+                                        reltol=settings.get("reltol"),
+                                        chgtol=settings.get("chgtol", frontend.CHGTOL),
+                                        tstep=settings.get("tstep", frontend.TSTEP))
     gain = (np.mean(run["falls"]) - run["offset_fall"]) / np.mean(run["differences"])
     return {"gain": float(gain), "offset_fall": run["offset_fall"],
             "offset_start": run["offset_start"]}, cpu

@@ -64,6 +64,24 @@ extracted integrator 251, the kit buffers of the pins 84, the delay line
 point), spread evenly over the run, so the many edges of the phase
 generator, the SAR clock and the logic set the step, not ``tmax``.
 
+A second profile took the offset conversion of the channel bench at
+``tt``, 100 mV and 20 MHz, with every node saved (scratch run of
+2026-12-21, one ngspice at a time on this machine). Its 2.13 us took 19737
+time points, 880 to 1010 every 100 ns from reset to the last bit, so the
+SAR phase adds only a tenth to the rate that the tone sets in the front
+end. Each step was put to the node that moved most in it: of the steps
+under 40 ps, 40% fall in the phase generator, 17% in the delay line, 9% in
+the integrator, 7.5% in the squarer, and most of the rest on the SAR and
+offset clocks and their kit buffers. Each edge of a kit cell's stage takes
+6 to 13 points, and the phase generator passes its edges through chains
+of up to three ``dlygate4sd3_1`` cells of four stages each. In a front-end
+transient at ``tt`` with every delay gate of the phase generator replaced
+by a ``buf_2`` (a probe of the cost, not a design) the time points fell
+12% and the CPU time 19%. The first 0.5 us of the same conversion spent 76%
+of its time loading devices (4.5 Newton iterations a point), 9% factoring
+and 2.3 s expanding the netlist. The 14 kit buffers that drove the macro's
+output pins were 84 of its transistors.
+
 2 Savings and their checks
 ==========================
 
@@ -102,6 +120,40 @@ time of the run with the saving against the run without it.
      - edges 0.075 ns, held difference 0.049%, line delay 0.0012 ns, X
        0.052 mV
      - front end 31 to 35% less
+   * - The macro's output pins (``code``, ``done``, ``no_tone``) driven
+       by the logic bridge in place of 14 kit buffers; no block of the
+       macro loads them, and the analog blocks keep their kit buffers
+     - none: the same time points, and ``vout``, amplitude and code equal
+       to the last digit at both corners
+     - conversion 9.5% less at ``tt``, 13% less at ``ss_cold``
+   * - Charge tolerance (``chgtol``) of 2e-14 C in place of ngspice's
+       1e-14 for the front-end decks: trim searches and the integrating
+       runs of the model and mismatch benches
+     - front end at the trimmed code: edges 0.037 ns, held difference
+       0.018%, line delay 0.008 ns, X 0.022 mV; integrating runs: gain
+       0.034%, fall a step in offset mode 5.6 uV, ``vout`` before the
+       first transfer 0.3 uV; trim code unchanged (11 at ``tt``, 6 at
+       ``ss_cold``). The trim searches of the nine channel settings, run
+       again with it (``signoff sim``, 2026-12-21), kept the code of the
+       clean-clone CI run at eight; at ``ff_cold``, 100 mV and 20 MHz they
+       took 15 in place of 14, a near tie (sums of squared edge errors 0.66
+       and 0.63 ns2 against 0.62 and 0.65 without it), with the worse edge
+       at 0.76 ns in place of 0.74 ns
+     - front end 11 to 17% less, integrating runs 21 to 25% less
+   * - Power bench: charge tolerance of 2e-14 C and a largest step of
+       2 ns (``tran 2n``) in place of 0.5 ns; the bench runs at ``tt``
+       only, and its mean supply current is the charge drawn over the
+       conversion
+     - at ``tt`` (``signoff sim``, 2026-12-21): 0.83269 against 0.83526 mW
+       (0.31%), the conversion's length unchanged (2.1706 us). With
+       ``chgtol`` alone: 0.83507 mW, and the conversion 120 ns shorter,
+       one synchroniser decision taken on another step edge. At
+       ``ss_cold`` the bench's operating point is false with device bypass
+       (the kit buffers at mid-rail, ``vref`` at 0.93 V) with and without
+       the saving, so that corner was run without bypass: 0.62894 mW
+       without the saving (see below for the run with it)
+     - 877 against 1383 CPU s at ``tt`` (runs at different hours of the
+       same day on a shared machine)
    * - Every transient of a trim search, and the edge bench's settled-X
        run, in one ngspice session (pipe mode): one expansion of the
        circuit and one mismatch draw for all of them
@@ -157,6 +209,34 @@ The savings below were run through the same check and failed it.
      - The control logic's co-simulation stopped with "time reversal" in
        Icarus at 0.637 us at both corners, because a rejected time point
        stepped back past an event that Icarus had already taken.
+   * - Charge tolerance of 2e-14 C for the macro
+     - 21 to 25% less CPU on a conversion, and the code did not change,
+       but ``vout`` moved 0.235 mV at ``ss_cold`` (0.054 mV at ``tt``),
+       over the 0.1 mV allowed, so the macro keeps ngspice's 1e-14.
+   * - Charge tolerance of 4e-14 C for the front end
+     - 25% less CPU than 1e-14, but the edges moved 0.056 ns and the held
+       difference 0.039% at both corners, half as far as the relative
+       tolerance that flipped a trim; 2e-14 is used.
+   * - ``trtol`` of 14, 20 and 35 for the front end
+     - 18, 20 and 31% less CPU on a front-end transient at ``tt``, code 0
+       (scratch runs), with the held difference moved 0.065, 0.17 and
+       0.64%, against 0.014% for a charge tolerance of 2e-14 at 19% less.
+   * - Time step of the front-end decks (``tstep``, which also sets the
+       largest step) of 0.2 or 0.5 ns in place of 0.1 ns
+     - Two thirds of the front end's accepted steps sat at the 0.1 ns
+       cap, over 81% of the simulated time (scratch run at ``tt``, code
+       0), and the check took 17 to 23% off a front-end transient and 15
+       to 19% off an integrating run. But at the trimmed code the edges
+       moved 0.116 ns at ``tt`` with 0.2 ns and 0.080 ns at ``ss_cold``
+       with 0.5 ns, and the line delay 0.114 ns: the starved ramps of the
+       delay line cross their thresholds between points. In the integrating
+       runs the gain moved 0.008 to 0.052% and the fall a step in offset mode
+       up to 8.4 uV, on top of the charge tolerance's 5.6 uV, which over
+       eight steps would reach the 0.1 mV allowed. Not used.
+   * - ``itl4`` of 20 and 40 for the macro
+     - the same 6147 time points and 1568 rejections on 0.5 us of the
+       offset conversion at ``tt`` as with 10: the rejections come from the
+       time-step control, not from Newton iterations that run out.
    * - ``tmax`` of 1 or 2 ns for the macro, and Gear integration
      - 1.6 us of the macro at ``tt`` took 19225 and 19253 time points
        against 19452 (the step is set by the edges), and Gear took 28973

@@ -80,8 +80,11 @@ ports, and 4526 fF of extracted wiring capacitance.
 ======
 
 Every macro pin is listed below. Digital pins swing from ``vss`` to
-``vdd``. The benches drive every digital input through a kit buffer, and
-every digital output leaves the macro through a ``sky130_fd_sc_hd__buf_2``.
+``vdd``. The benches drive every digital input through a kit buffer. Every
+digital output leaves the macro from the control logic's own cells, behind
+the port buffers that its OpenROAD flow places; in the co-simulation view
+the logic bridge drives the output pins and a ``sky130_fd_sc_hd__buf_2``
+each control that reaches an analog block.
 
 =======================  =========  =====================================  ===============================
 Pin                      Direction  Description                            Level

@@ -415,10 +415,16 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
      - Partly fixed. The integrator's fingers are merged in the benches'
        netlist, each trim search runs in one ngspice session on one
        expansion of its circuit, the edge bench's runs take a relative
-       tolerance of 1e-3, and the model bench drops the driven integrator
-       steps. Each saving was compared with a run without it
-       (CPU budget). CI is still over 70 minutes on the present CI machine,
-       whose cores are about half as fast as before.
+       tolerance of 1e-3, the other trim searches and the integrating runs
+       a charge tolerance of 2e-14 C, the macro's output pins take the
+       logic bridge without kit buffers, the model bench drops the driven
+       integrator steps, and the drawn integrator's configuration is signed
+       off alongside the macro's. Each saving was compared with a run
+       without it (CPU budget). CI is still over 70 minutes on the present
+       CI machine, whose cores are about half as fast as before. A profile
+       of the macro puts 40% of its time steps in the phase generator,
+       whose delay-gate chains are the next block to mend; that is not
+       done yet.
      - CI's wall time and each run's CPU time in its report (pending
        ``channel-cost``).
    * - DR-27

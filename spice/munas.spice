@@ -5,8 +5,12 @@
 * The control logic runs as munas_ctrl in d_cosim. The level above defines
 * three models: munas_logic_in (adc_bridge at vdd/2), munas_logic
 * (d_cosim on Icarus) and munas_logic_out (dac_bridge), each with explicit
-* delays and edges. Every logic output reaches the analog blocks or a pin
-* through a kit buffer.
+* delays and edges. Every logic output that drives an analog block passes a
+* kit buffer, which stands for the logic's own output cell there. The output
+* pins (code, done, no_tone) take the bridge's edges directly, as no block
+* of the macro loads them and the benches leave them open; in the gate-level
+* view the logic's flip-flops drive them. Kit buffers there cost a tenth of
+* a conversion's CPU time and moved no figure (CPU budget).
 
 .subckt munas vdd vss vin vref ibias clk_sar clk_off offset_mode start rst_n
 + nsel0 nsel1 trim0 trim1 trim2 trim3 trim4
@@ -30,24 +34,9 @@ actrl [i19 i18 i17 i16 i15 i14 i13 i12 i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0]
 
 aout [o0 o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 o15 o16 o17
 + o18 o19 o20 o21 o22 o23 o24 o25 o26 o27 o28 o29 o30 o31]
-+ [r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17
++ [code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 code11
++ done no_tone r14 r15 r16 r17
 + r18 r19 r20 r21 r22 r23 r24 r25 r26 r27 r28 r29 r30 r31] munas_logic_out
-
-* output buffers
-xb0  r0  vss vss vdd vdd code0   sky130_fd_sc_hd__buf_2
-xb1  r1  vss vss vdd vdd code1   sky130_fd_sc_hd__buf_2
-xb2  r2  vss vss vdd vdd code2   sky130_fd_sc_hd__buf_2
-xb3  r3  vss vss vdd vdd code3   sky130_fd_sc_hd__buf_2
-xb4  r4  vss vss vdd vdd code4   sky130_fd_sc_hd__buf_2
-xb5  r5  vss vss vdd vdd code5   sky130_fd_sc_hd__buf_2
-xb6  r6  vss vss vdd vdd code6   sky130_fd_sc_hd__buf_2
-xb7  r7  vss vss vdd vdd code7   sky130_fd_sc_hd__buf_2
-xb8  r8  vss vss vdd vdd code8   sky130_fd_sc_hd__buf_2
-xb9  r9  vss vss vdd vdd code9   sky130_fd_sc_hd__buf_2
-xb10 r10 vss vss vdd vdd code10  sky130_fd_sc_hd__buf_2
-xb11 r11 vss vss vdd vdd code11  sky130_fd_sc_hd__buf_2
-xb12 r12 vss vss vdd vdd done    sky130_fd_sc_hd__buf_2
-xb13 r13 vss vss vdd vdd no_tone sky130_fd_sc_hd__buf_2
 
 * control buffers
 xb14 r14 vss vss vdd vdd int_en  sky130_fd_sc_hd__buf_2
