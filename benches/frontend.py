@@ -294,6 +294,10 @@ def settled_x_offset(env, fsig, folder, code, session):
 
 
 INTEGRATING_STEPS = 4
+# The integrating runs read vout and the held X difference, not the edges,
+# so they take a largest step of 0.5 ns; the trim searches keep TSTEP, whose
+# 0.1 ns cap holds the delay line's threshold crossings (CPU budget).
+INTEGRATING_TSTEP = "0.5n"
 
 
 def step_transfers(time, waves, fsig, vdd):
@@ -318,7 +322,7 @@ def step_transfers(time, waves, fsig, vdd):
 
 
 def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, reltol=RELTOL,
-                    chgtol=CHGTOL, tstep=TSTEP):
+                    chgtol=CHGTOL, tstep=INTEGRATING_TSTEP):
     """Timing path and integrator at CODE with the integrator released after
     the settling periods, integrating STEPS steps through the phase
     generator's own phases, once on the tone and once in offset mode with

@@ -33,7 +33,7 @@ SAVINGS = {
                ("conversion", "front_end", "integrating")),
     "output_buffers": ({"output_buffers": True}, {"output_buffers": False}, ("conversion",)),
     "tstep_0p2": ({"tstep": "0.1n"}, {"tstep": "0.2n"}, ("front_end", "integrating")),
-    "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": "0.5n"}, ("front_end", "integrating")),
+    "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": frontend.INTEGRATING_TSTEP}, ("front_end", "integrating")),
 }
 DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol", "chgtol"),
                  "front_end": ("bypass", "buffered", "reltol", "chgtol", "tstep")}
@@ -139,7 +139,7 @@ def integrating(env, trim, folder, settings):
     run, cpu = frontend.integrating_run(env, env["fsig"], env["vpk"], folder, trim,
                                         reltol=settings.get("reltol"),
                                         chgtol=settings.get("chgtol", frontend.CHGTOL),
-                                        tstep=settings.get("tstep", frontend.TSTEP))
+                                        tstep=settings.get("tstep", frontend.INTEGRATING_TSTEP))
     gain = (np.mean(run["falls"]) - run["offset_fall"]) / np.mean(run["differences"])
     return {"gain": float(gain), "offset_fall": run["offset_fall"],
             "offset_start": run["offset_start"]}, cpu

@@ -140,6 +140,14 @@ time of the run with the saving against the run without it.
        and 0.63 ns2 against 0.62 and 0.65 without it), with the worse edge
        at 0.76 ns in place of 0.74 ns
      - front end 11 to 17% less, integrating runs 21 to 25% less
+   * - Largest step of 0.5 ns in place of 0.1 ns for the integrating
+       runs of the model and mismatch benches, on top of the charge
+       tolerance (``saving_tstep_0p5``)
+     - gain 0.011% at ``ss_cold`` and 0.027% at ``tt``, fall a step in
+       offset mode 3.9 and 8.4 uV (67 uV over eight steps), ``vout``
+       before the first transfer 0.6 uV; with 0.2 ns, 0.008 and 0.052%,
+       1.8 and 4.7 uV
+     - 18 to 19% less on an integrating run
    * - Power bench: charge tolerance of 2e-14 C and a largest step of
        2 ns (``tran 2n``) in place of 0.5 ns; the bench runs at ``tt``
        only, and its mean supply current is the charge drawn over the
@@ -221,18 +229,16 @@ The savings below were run through the same check and failed it.
      - 18, 20 and 31% less CPU on a front-end transient at ``tt``, code 0
        (scratch runs), with the held difference moved 0.065, 0.17 and
        0.64%, against 0.014% for a charge tolerance of 2e-14 at 19% less.
-   * - Time step of the front-end decks (``tstep``, which also sets the
+   * - Time step of the trim searches (``tstep``, which also sets the
        largest step) of 0.2 or 0.5 ns in place of 0.1 ns
      - Two thirds of the front end's accepted steps sat at the 0.1 ns
        cap, over 81% of the simulated time (scratch run at ``tt``, code
-       0), and the check took 17 to 23% off a front-end transient and 15
-       to 19% off an integrating run. But at the trimmed code the edges
-       moved 0.116 ns at ``tt`` with 0.2 ns and 0.080 ns at ``ss_cold``
-       with 0.5 ns, and the line delay 0.114 ns: the starved ramps of the
-       delay line cross their thresholds between points. In the integrating
-       runs the gain moved 0.008 to 0.052% and the fall a step in offset mode
-       up to 8.4 uV, on top of the charge tolerance's 5.6 uV, which over
-       eight steps would reach the 0.1 mV allowed. Not used.
+       0), and the check took 17 to 23% off a front-end transient. But at
+       the trimmed code the edges moved 0.116 ns at ``tt`` with 0.2 ns and
+       0.080 ns at ``ss_cold`` with 0.5 ns, and the line delay 0.114 ns:
+       the starved ramps of the delay line cross their thresholds between
+       points. The trim searches keep 0.1 ns; the integrating runs, which
+       read no edge, take 0.5 ns (section 2).
    * - ``itl4`` of 20 and 40 for the macro
      - the same 6147 time points and 1568 rejections on 0.5 us of the
        offset conversion at ``tt`` as with 10: the rejections come from the

@@ -509,6 +509,19 @@ by an inverter. The scratch decks named below drive the line and
    and at ``ss_cold`` the reading moves about 1% with one code, which the
    slow tracking there explains. The trim search keeps the header's 1e-4.
 
+5.20 Power bench's operating point with device bypass at ``ss_cold``
+   Run at ``ss_cold`` to check its new time step (``signoff sim
+   signoff/munas.toml power --corner ss_cold``, 2026-12-21), the power bench
+   found a false operating point after true gmin stepping: ``clk_sar``,
+   ``rst_n`` and the pins held high stood near 0.77 V with their sources at
+   the rails, and ``vref`` at 0.93 V, as in the bypass note above (5.4).
+   The conversion then ended at 1.61 us, and the mean supply power read
+   0.605 mW. Without bypass the same corner started from a true operating
+   point, converted in 2.05 us and read 0.629 mW. The ``supply_power`` row
+   and its bench run at ``tt`` alone, whose operating point is true, so the
+   sign-off figure stands; a run of this bench at another corner needs
+   bypass off.
+
 6 CDAC and comparator bench
 ===========================
 
