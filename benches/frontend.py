@@ -35,12 +35,15 @@ def gload(fsig):
 # a relative tolerance of 1e-3 moved the edges enough to flip a near tie of
 # the trim there, so a trim search whose code sets a reading keeps the
 # header's 1e-4, and so do the integrating runs, whose gain it moved 0.24%.
-# The edge bench's search, whose rows are the edges themselves, and its
-# settled-X run take 1e-3.
+# The edge bench's search, whose rows are the edges themselves, takes 1e-3;
+# its settled-X run, over which 1e-3 moved X by up to 13 mV, does not.
 RELTOL = None
 BYPASS = False
 BUFFERED_PINS = True
 LOOSE_RELTOL = 1e-3
+# the sign-off header's relative tolerance, which the settled-X run sets again
+# in a session whose search took LOOSE_RELTOL
+SETTLED_RELTOL = 1e-4
 # Charge tolerance of the time-step control of the front-end decks (trim
 # searches and integrating runs), twice ngspice's 1e-14 C. It loosens the
 # allowed local error only where a charge is below it (the logic's and the
@@ -158,8 +161,10 @@ def edge_errors(time, waves, fsig, vdd):
     The sampling instant is the fall of the vref-side switch drive (sbp,
     sbn) that ends a sampling pulse; the X-side drive (sxp, sxn) tells
     those falls from the ends of transfers. Each error is taken against the
-    extreme of the half cycle in which its pulse started, so it keeps its
-    sign however far the line is off."""
+    extreme of the half cycle that its pulse opens, so it keeps its sign
+    however far the line is off. That half cycle starts at the zero
+    crossing nearest to the pulse's start: at ff_cold the squarer leads the
+    tone, and a pulse can start just before its own crossing."""
     start = PERIODS_SETTLE / fsig
     level = float(np.median(waves["vin"]))
     rises = sim.crossings(time, waves["vin"], level, +1)
@@ -168,13 +173,13 @@ def edge_errors(time, waves, fsig, vdd):
     def errors(bottom, top, opening, closing):
         result = []
         for begin, sample in pulse_samples(time, waves, bottom, top, vdd, start):
-            before = opening[opening < begin]
-            if before.size == 0:
+            near = opening[np.abs(opening - begin) < 0.25 / fsig]
+            if near.size == 0:
                 continue
-            after = closing[closing > before[-1]]
+            after = closing[closing > near[0]]
             if after.size == 0:
                 continue
-            result.append(sample - 0.5 * (before[-1] + after[0]))
+            result.append(sample - 0.5 * (near[0] + after[0]))
         return np.array(result)
 
     peak_errors = errors("sbp", "sxp", rises, falls)
@@ -283,8 +288,10 @@ def settled_x_offset(env, fsig, folder, code, session):
     """Mean of v(X) - vref over the last two periods of a transient of
     X_SETTLE at CODE, with the samplers dumping, run in SESSION. The trim
     runs end while X still carries the start of the tone and the first
-    kicks of the samplers, which decay with Rhp * Chp."""
-    session.command(f"option reltol={LOOSE_RELTOL:g}",
+    kicks of the samplers, which decay with Rhp * Chp. The run takes the
+    sign-off header's relative tolerance whatever the search took: at 1e-3
+    the settled X moved by up to 13 mV (failure notes)."""
+    session.command(f"option reltol={SETTLED_RELTOL:g}",
                     *code_run(code, "settled", env["vdd"], X_TSTEP, X_SETTLE))
     time, waves = sim.read_wrdata(Path(folder) / f"frontend_settled_{code}.txt", NAMES)
     end = time[-1]

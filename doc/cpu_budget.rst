@@ -115,10 +115,12 @@ time of the run with the saving against the run without it.
        0.005% at ``tt`` in the first check
      - conversion 41% less at ``ss_cold``
    * - Relative tolerance 1e-3 in place of the header's 1e-4 for the edge
-       bench's trim search, whose rows are the edges themselves, and its
-       settled-X run
+       bench's trim search, whose rows are the edges themselves
      - edges 0.075 ns, held difference 0.049%, line delay 0.0012 ns, X
-       0.052 mV
+       0.052 mV over a 225 ns transient. The settled-X run took it too in
+       the clean-clone CI run of 2026-12-21 (09:47), and over its 2 us X
+       moved up to 13.4 mV (failure note 5.22), so that run takes 1e-4
+       again
      - front end 31 to 35% less
    * - The macro's output pins (``code``, ``done``, ``no_tone``) driven
        by the logic bridge in place of 14 kit buffers; no block of the
@@ -254,19 +256,56 @@ The savings below were run through the same check and failed it.
 CI prints its wall time and, from ``benches/cpu_report.py``, the CPU
 seconds of every bench run and their sum for each bench. The report of the
 CI run of 2026-12-20 counted each mismatch seed twice, its total and its
-parts, which is why a seed seemed to cost twice what the bench printed; it
-now takes the total where a bench prints one.
+parts; it now takes the total where a bench prints one. ``signoff run``
+takes its runs in the order of the locked rows, so the power bench, a
+single run, starts only after the channel, model, mismatch, integrator
+step, edge, comparator noise and ADC model runs, and the faults follow
+the last run.
 
-The clean-clone ``.ci/run`` of 2026-12-21 started with
-``signoff/integrator.toml``, which was signed off (SIGNOFF PASS) within its
-first 3 minutes. ``signoff run`` of ``signoff/munas.toml`` takes its runs in
-the order of the locked rows, so the nine channel runs start first and the
-power bench, a single run of about 22 minutes, only after the channel,
-model, mismatch, integrator step, edge, comparator noise and ADC model runs.
-In that run the power bench started 109 minutes after the start, when the
-finished runs held 49500 CPU s, and the run was still going at 115 minutes,
-when these figures were taken. With every run and fault, the CI run needs
-about 56000 CPU s on this machine, over 115 minutes on 8 cores at best,
-against the 70 minutes of the plan and the 120 after which nothing lands.
-The edge bench's relative tolerance takes about 2800 CPU s off that, which
-is not enough (pending ``channel-cost``).
+Two clean-clone ``.ci/run`` runs were made on 2026-12-21 on the same
+8-core machine, whose speed moved by about a fifth with its other load
+over the day (the same channel conversion took 5 to 20% more CPU in the
+second run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - 
+     - First (03:36), savings of the previous section up to the session
+       search
+     - Second (09:47), with the output pins, the charge tolerance, the
+       power bench's step, the edge bench's tolerance and the integrator's
+       configuration alongside
+   * - channel, 9 runs
+     - 18565 s (1667 to 2719 s a run)
+     - 19080 s (up to 2467 s)
+   * - mismatch, 20 seeds
+     - 13513 s (609 to 723 s)
+     - 12796 s (up to 789 s)
+   * - edge, 12 runs
+     - 8769 s
+     - 6421 s (up to 638 s)
+   * - model, 4 runs
+     - 7320 s (1310 to 2268 s)
+     - 6275 s (up to 1901 s)
+   * - power
+     - about 1300 s, started at 109 minutes
+     - 947 s, started at 97.7 minutes
+   * - faults
+     - not reached
+     - 433 s, set by the ADC fault's 80 runs of ``adc_model``
+   * - all runs
+     - about 56000 s; stopped at 115 minutes
+     - 49848 s; 7273 s of wall time (121 minutes)
+
+The second run ended SIGNOFF FAIL: ``sampling_edge`` read 22.2 ns at
+``ff_cold`` and 15 MHz from a measure that took the wrong half cycle where
+the squarer leads the tone, and its settled-X run, at the search's
+tolerance of 1e-3, moved ``x_offset_edge`` (failure notes 5.21 and 5.22).
+Both are mended after it, together with a 0.5 ns step for the integrating
+runs; the tree with those three changes has not been through a whole CI
+run. The mended settled-X run costs about as much more as the integrating
+runs' step saves, so on this machine CI stays near 120 minutes, over the
+70 of the plan (pending ``channel-cost``). The next cut is the phase
+generator, which sets 40% of the macro's time steps (section 1).

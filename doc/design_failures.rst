@@ -522,6 +522,32 @@ by an inverter. The scratch decks named below drive the line and
    sign-off figure stands; a run of this bench at another corner needs
    bypass off.
 
+5.21 Sampling edge taken against the wrong half cycle at ``ff_cold``
+   The clean-clone CI run of 2026-12-21 (started 09:47) failed
+   ``sampling_edge`` with 22.2 ns at ``ff_cold``, 300 mV and 15 MHz: the
+   edge bench trimmed to code 0. There the squarer leads the tone (its
+   rising edge 0.7 to 1.0 ns before the zero crossing of ``vin``), and the
+   X-side pulse began only 0.04 to 0.14 ns after the crossing; in the edge
+   bench's run it began just before it, and the measure took the peak of
+   the cycle before. The peak error read 22.2 ns against -11.1 ns for the
+   trough's half cycle, and the search's estimate fell below code 0. The
+   measure now takes the half cycle from the zero crossing nearest to the
+   pulse's start, within a quarter period. Over the 106 trim transients of
+   that run (channel, model, mismatch and edge benches) it gives the same
+   errors to the last digit in 101; in the five of that edge run it gives
+   -11.1 ns at code 0 and +4.6 ns at code 31, which put the trim near code
+   22, as the channel bench found at 500 mV.
+
+5.22 Settled X read at a relative tolerance of 1e-3
+   In the same run the edge bench's 2 us settled-X run took the relative
+   tolerance of 1e-3 of its search, which the saving check had compared
+   only over the 225 ns of a trim transient (X moved 0.052 mV there). Over
+   2 us the settled X moved much further: 13.4 mV at ``ff_cold`` and
+   17.5 MHz, and 0.40 against 0.77 mV at ``tt`` and 6.79 against 8.13 mV at
+   ``ss_cold`` at 20 MHz, against the clean-clone run of the morning at
+   1e-4. The settled-X run takes the header's 1e-4 again; the search keeps
+   1e-3, whose edges moved at most 0.075 ns.
+
 6 CDAC and comparator bench
 ===========================
 

@@ -74,16 +74,17 @@ def test_tone_extremes_of_a_sine():
     assert troughs[:2] == pytest.approx([0.75e-6, 1.75e-6], abs=2e-9)
 
 
-def phase_drives(time, period, peak_shift, trough_shift, vdd=1.8):
+def phase_drives(time, period, peak_shift, trough_shift, vdd=1.8, start=1e-9):
     """Sampling drives as the phase generator makes them: pulses that start
-    1 ns after a zero crossing, the vref-side drive falling 0.2 ns before the
-    X-side one, every other cycle, and a transfer pulse on sbp in between."""
-    phase = time % (2 * period)
-    sxp = (phase > 1e-9) & (phase < 0.25 * period + peak_shift + 0.2e-9)
-    sbp = (phase > 1e-9) & (phase < 0.25 * period + peak_shift)
+    START after a zero crossing (before it where START is negative), the
+    vref-side drive falling 0.2 ns before the X-side one, every other cycle,
+    and a transfer pulse on sbp in between."""
+    phase = (time - start) % (2 * period) + start
+    sxp = (phase > start) & (phase < 0.25 * period + peak_shift + 0.2e-9)
+    sbp = (phase > start) & (phase < 0.25 * period + peak_shift)
     sbp |= (phase > 0.8 * period) & (phase < 1.7 * period)
-    sxn = (phase > 0.5 * period + 1e-9) & (phase < 0.75 * period + trough_shift + 0.2e-9)
-    sbn = (phase > 0.5 * period + 1e-9) & (phase < 0.75 * period + trough_shift)
+    sxn = (phase > 0.5 * period + start) & (phase < 0.75 * period + trough_shift + 0.2e-9)
+    sbn = (phase > 0.5 * period + start) & (phase < 0.75 * period + trough_shift)
     return {name: np.where(wave, vdd, 0.0) for name, wave in
             (("sxp", sxp), ("sbp", sbp), ("sxn", sxn), ("sbn", sbn))}
 
@@ -105,6 +106,18 @@ def test_edge_errors_tell_peak_from_trough():
     peak, trough = frontend.edge_errors(time, waves, fsig, 1.8)
     assert peak == pytest.approx(0.5e-9, abs=0.05e-9)
     assert trough == pytest.approx(-0.3e-9, abs=0.05e-9)
+
+
+@pytest.mark.parametrize("start", [-0.2e-9, 0.1e-9])
+def test_edge_errors_where_the_squarer_leads(start):
+    """At ff_cold the squarer leads the tone, so a pulse can start just
+    before its own zero crossing; its edge still counts from that crossing."""
+    fsig = 15e6
+    time, vin = tone(fsig=fsig, periods=8, points=80001)
+    waves = {"vin": vin, **phase_drives(time, 1 / fsig, -0.6e-9, 0.4e-9, start=start)}
+    peak, trough = frontend.edge_errors(time, waves, fsig, 1.8)
+    assert peak == pytest.approx(-0.6e-9, abs=0.05e-9)
+    assert trough == pytest.approx(0.4e-9, abs=0.05e-9)
 
 
 def test_edge_errors_without_sampling_pulses():
