@@ -301,10 +301,10 @@ def settled_x_offset(env, fsig, folder, code, session):
 
 
 INTEGRATING_STEPS = 4
-# The integrating runs read vout and the held X difference, not the edges,
-# so they take a largest step of 0.5 ns; the trim searches keep TSTEP, whose
-# 0.1 ns cap holds the delay line's threshold crossings (CPU budget).
-INTEGRATING_TSTEP = "0.5n"
+# Largest step of the integrating runs. A step of 0.5 ns passed the saving
+# check on gain and offset, but moved a mismatch sample's reading in the
+# model by 0.12%, so they keep TSTEP (CPU budget).
+INTEGRATING_TSTEP = TSTEP
 
 
 def step_transfers(time, waves, fsig, vdd):

@@ -33,7 +33,7 @@ SAVINGS = {
                ("conversion", "front_end", "integrating")),
     "output_buffers": ({"output_buffers": True}, {"output_buffers": False}, ("conversion",)),
     "tstep_0p2": ({"tstep": "0.1n"}, {"tstep": "0.2n"}, ("front_end", "integrating")),
-    "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": frontend.INTEGRATING_TSTEP}, ("front_end", "integrating")),
+    "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": "0.5n"}, ("front_end", "integrating")),
 }
 DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol", "chgtol"),
                  "front_end": ("bypass", "buffered", "reltol", "chgtol", "tstep")}

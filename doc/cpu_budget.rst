@@ -142,14 +142,6 @@ time of the run with the saving against the run without it.
        and 0.63 ns2 against 0.62 and 0.65 without it), with the worse edge
        at 0.76 ns in place of 0.74 ns
      - front end 11 to 17% less, integrating runs 21 to 25% less
-   * - Largest step of 0.5 ns in place of 0.1 ns for the integrating
-       runs of the model and mismatch benches, on top of the charge
-       tolerance (``saving_tstep_0p5``)
-     - gain 0.011% at ``ss_cold`` and 0.027% at ``tt``, fall a step in
-       offset mode 3.9 and 8.4 uV (67 uV over eight steps), ``vout``
-       before the first transfer 0.6 uV; with 0.2 ns, 0.008 and 0.052%,
-       1.8 and 4.7 uV
-     - 18 to 19% less on an integrating run
    * - Power bench: charge tolerance of 2e-14 C and a largest step of
        2 ns (``tran 2n``) in place of 0.5 ns; the bench runs at ``tt``
        only, and its mean supply current is the charge drawn over the
@@ -160,10 +152,11 @@ time of the run with the saving against the run without it.
        one synchroniser decision taken on another step edge. At
        ``ss_cold`` the bench's operating point is false with device bypass
        (the kit buffers at mid-rail, ``vref`` at 0.93 V) with and without
-       the saving, so that corner was run without bypass: 0.62894 mW
-       without the saving (see below for the run with it)
-     - 877 against 1383 CPU s at ``tt`` (runs at different hours of the
-       same day on a shared machine)
+       the saving, so that corner was run without bypass: 0.62826 against
+       0.62894 mW (0.11%)
+     - 877 against 1383 CPU s at ``tt``, 1419 against 1868 s at
+       ``ss_cold`` without bypass (runs at different hours of the same
+       day on a shared machine)
    * - Every transient of a trim search, and the edge bench's settled-X
        run, in one ngspice session (pipe mode): one expansion of the
        circuit and one mismatch draw for all of them
@@ -239,8 +232,13 @@ The savings below were run through the same check and failed it.
        the trimmed code the edges moved 0.116 ns at ``tt`` with 0.2 ns and
        0.080 ns at ``ss_cold`` with 0.5 ns, and the line delay 0.114 ns:
        the starved ramps of the delay line cross their thresholds between
-       points. The trim searches keep 0.1 ns; the integrating runs, which
-       read no edge, take 0.5 ns (section 2).
+       points. For the integrating runs, on top of the charge tolerance,
+       0.5 ns moved the gain 0.011 to 0.027% and the fall a step in offset
+       mode 3.9 to 8.4 uV (0.2 ns: 0.008 to 0.052%, 1.8 to 4.7 uV) and took
+       15 to 19% off, but in two mismatch samples at ``ss_cold`` (``signoff
+       sim``, seeds 1 and 2) the model's reading moved by 0.12 and 0.04%
+       against the second clean-clone CI run, more than the 0.1 mV of
+       ``vout`` allows at 100 mV. Not used.
    * - ``itl4`` of 20 and 40 for the macro
      - the same 6147 time points and 1568 rejections on 0.5 us of the
        offset conversion at ``tt`` as with 10: the rejections come from the
@@ -303,9 +301,9 @@ The second run ended SIGNOFF FAIL: ``sampling_edge`` read 22.2 ns at
 ``ff_cold`` and 15 MHz from a measure that took the wrong half cycle where
 the squarer leads the tone, and its settled-X run, at the search's
 tolerance of 1e-3, moved ``x_offset_edge`` (failure notes 5.21 and 5.22).
-Both are mended after it, together with a 0.5 ns step for the integrating
-runs; the tree with those three changes has not been through a whole CI
-run. The mended settled-X run costs about as much more as the integrating
-runs' step saves, so on this machine CI stays near 120 minutes, over the
-70 of the plan (pending ``channel-cost``). The next cut is the phase
+Both are mended after it; the tree with those two mends has not been
+through a whole CI run. The settled-X run at 1e-4 adds about 1500 CPU s,
+about 3 minutes on 8 cores, so on this machine CI would take about 124
+minutes, over the 70 of the plan and over the 120 after which nothing
+lands (pending ``channel-cost``). The next cut is the phase
 generator, which sets 40% of the macro's time steps (section 1).

@@ -416,8 +416,7 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        netlist, each trim search runs in one ngspice session on one
        expansion of its circuit, the edge bench's runs take a relative
        tolerance of 1e-3, the other trim searches and the integrating runs
-       a charge tolerance of 2e-14 C (the integrating runs also a 0.5 ns
-       step, the power bench a 2 ns step), the macro's output pins take the
+       a charge tolerance of 2e-14 C (the power bench also a 2 ns step), the macro's output pins take the
        logic bridge without kit buffers, the model bench drops the driven
        integrator steps, and the drawn integrator's configuration is signed
        off alongside the macro's. Each saving was compared with a run
