@@ -546,7 +546,12 @@ by an inverter. The scratch decks named below drive the line and
    17.5 MHz, and 0.40 against 0.77 mV at ``tt`` and 6.79 against 8.13 mV at
    ``ss_cold`` at 20 MHz, against the clean-clone run of the morning at
    1e-4. The settled-X run takes the header's 1e-4 again; the search keeps
-   1e-3, whose edges moved at most 0.075 ns.
+   1e-3, whose edges moved at most 0.075 ns. Run so (``signoff sim
+   signoff/munas.toml edge --corner ff_cold``), the settled X read 0.195 mV
+   at 15 MHz and 0.049 mV at 17.5 MHz, with sampling edges of 0.52 and
+   0.56 ns. signoff took 0.049 mV for a figure without its unit's prefix,
+   so the edge and channel benches list ``x_offset_abs_mv`` as printed in
+   mV.
 
 6 CDAC and comparator bench
 ===========================
