@@ -259,13 +259,13 @@ def squarer_delay(time, waves, fsig, vdd):
 NAMES = ["vin", "sq", "dl", "sbp", "sbn", "sxp", "sxn", "x", "vref"]
 
 
-def sweep(env, fsig, vpk, folder, codes, tag, session, tstep=TSTEP):
+def sweep(env, fsig, vpk, folder, codes, tag, session):
     """Line delay, squarer delay, X offset and, where the line is short
     enough to make sampling pulses, the edge errors for every code, from
     transients run in SESSION on the front-end circuit."""
     folder = Path(folder)
     for code in codes:
-        session.command(*code_run(code, tag, env["vdd"], tstep, MEASURED_STOP / fsig))
+        session.command(*code_run(code, tag, env["vdd"], TSTEP, MEASURED_STOP / fsig))
     results = {}
     for code in codes:
         time, waves = sim.read_wrdata(folder / f"frontend_{tag}_{code}.txt", NAMES)
@@ -443,8 +443,7 @@ def next_code(results, code, lsb):
     return neighbour
 
 
-def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, chgtol=CHGTOL,
-           tstep=TSTEP):
+def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, chgtol=CHGTOL):
     """Trim search on two pairs of codes and a check: the first pair, at the
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
@@ -462,7 +461,7 @@ def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, 
         def run(codes, tag):
             codes = [code for code in codes if code not in results]
             if codes:
-                more = sweep(env, fsig, vpk, folder, codes, tag, session, tstep)
+                more = sweep(env, fsig, vpk, folder, codes, tag, session)
                 results.update(more)
 
         run(sorted(set(FIRST_PAIR) | set(extra_codes)), "first")

@@ -66,7 +66,9 @@ generator, the SAR clock and the logic set the step, not ``tmax``.
 
 A second profile took the offset conversion of the channel bench at
 ``tt``, 100 mV and 20 MHz, with every node saved (scratch run of
-2026-12-21, one ngspice at a time on this machine). Its 2.13 us took 19737
+2026-12-21, one ngspice at a time on this machine, the integrator from its
+extracted layout and every other block from its schematic). Its 2.13 us
+took 19737
 time points, 880 to 1010 every 100 ns from reset to the last bit, so the
 SAR phase adds only a tenth to the rate that the tone sets in the front
 end. Each step was put to the node that moved most in it: of the steps
