@@ -84,6 +84,21 @@ of its time loading devices (4.5 Newton iterations a point), 9% factoring
 and 2.3 s expanding the netlist. The 14 kit buffers that drove the macro's
 output pins were 84 of its transistors.
 
+The phase generator was mended next (failure note 4.11): each X-side drive
+is now a latch held by its vref-side drive, which keeps the sampling order
+by construction where three delay gates kept it by a margin, and thirteen
+delay gates became three. The design gains with it: the order holds at any
+corner and mismatch, the X side tracks from the start of its pulse, the
+slow corners read 100 mV at 20 MHz about 0.6% closer to ``tt`` (``ss_cold``
+-1.97% against -2.61%, ``ss_hot`` -1.84% against -2.42%; ``signoff sim
+signoff/munas.toml channel`` at each corner, 2026-12-21, against the second
+clean-clone CI run) and ``tt`` reads 300 mV at 17.5 MHz +0.71% against
++0.64%. One front-end transient at the trimmed code took 21% less CPU at
+``tt``, 29% at ``ss_cold`` and 22% at ``ff_cold``, and the integrating run
+17%, 16% and 23% less (scratch comparison, failure note 4.11). The power
+bench's deck, run with each generator at ``tt``, 100 mV and 20 MHz, read
+0.8994 against 0.9017 mW.
+
 2 Savings and their checks
 ==========================
 
@@ -307,5 +322,5 @@ Both are mended after it; the tree with those two mends has not been
 through a whole CI run. The settled-X run at 1e-4 adds about 1500 CPU s,
 about 3 minutes on 8 cores, so on this machine CI would take about 124
 minutes, over the 70 of the plan and over the 120 after which nothing
-lands (pending ``channel-cost``). The next cut is the phase
-generator, which sets 40% of the macro's time steps (section 1).
+lands (pending ``channel-cost``). The phase generator, which set 40% of
+the macro's time steps, was mended after it (section 1).

@@ -34,7 +34,8 @@ squarer's delay at every corner. The peak pulse ``sq AND NOT dl`` falls on the p
 and the trough pulse ``NOT sq AND dl`` falls half a period later on the
 negative peak. The phase generator builds these pulses and the
 non-overlapping switch phases from ``sky130_fd_sc_hd`` gates, and opens the
-``vref`` side of each sampling capacitor before its X side.
+``vref`` side of each sampling capacitor before its X side: each X-side
+drive is a latch that holds until the ``vref``-side drive has fallen.
 
 The amplitude path is a switched-capacitor integrator behind a high-pass
 network. ``Chp`` (8 pF) and ``Rhp`` (200 kOhm to ``vref``) hold node X at
@@ -585,11 +586,15 @@ list with its best figure.
        offsets in place.
    * - ``mismatch_yield``
      - 0.75 (15 of 20 samples within 3% at ``ss_cold``, 100 mV and
-       20 MHz) against 0.95.
-     - Missed. The slow-corner loss below sets the samples near -2.6%, so
-       the edge residual of the tester's trim and the integrator's spread
-       take a quarter of them past 3%. One attempt on the loss is recorded
-       (wider X-side gates), and it breaks integrator settling.
+       20 MHz) against 0.95 in the run of this table; 0.95 (19 of 20,
+       -1.38 to -3.24%) in ``signoff sim signoff/munas.toml mismatch
+       --samples 20`` of 2026-12-21, after the phase generator's X-side
+       latches.
+     - Met with no margin since the latches (Munas design failure notes,
+       section 4.11), which moved the slow corners about 0.6% towards
+       ``tt``. Before them the slow-corner loss set the samples near -2.6%,
+       and the edge residual of the tester's trim and the integrator's
+       spread took a quarter of them past 3%.
    * - Channel cost
      - 1293 to 1931 s of wall time a whole-channel run, 1823 and 1931 s at
        ``ff_cold``.

@@ -330,6 +330,30 @@ by an inverter. The scratch decks named below drive the line and
    12/0.35 um, and the ``Ci`` fraction centres the corners instead. Wider
    gates need margin in the integrator's settling first.
 
+4.11 Sampling order kept by open-loop delay gates
+   The three delay gates of note 4.9 kept the order only by a margin that
+   changes with the corner (0.66 to 1.05 ns), cost ten ``dlygate4sd3_1``
+   cells with the transfer window's chain, and set 40% of the macro's
+   short time steps (CPU budget). Each X-side drive is now a latch, an
+   ``a21o`` and a ``buf_2``: its pulse sets it, and it holds while the
+   vref-side drive is high, so the X side can only open after ``sbp`` or
+   ``sbn`` has fallen past the latch's threshold, at any corner and under
+   any mismatch. The transfer window waits for the toggle through one
+   delay gate in place of three and still for ``sxn`` to be low through
+   two; the balance pulses pass an ``or2`` and a buffer in place of a delay
+   gate, as the main X side has an ``a21o`` and a buffer after its pulse.
+   Thirteen delay gates became three. In scratch runs of one front-end
+   transient at the trimmed code of the second clean-clone CI run (100 mV
+   at 20 MHz, ``signoff sim`` of a comparison command bench that is not
+   kept, 2026-12-21), against the delay-gate generator, the X side opened
+   0.28 ns after the vref side at ``tt`` (1.02 ns before), 0.46 ns at
+   ``ss_cold`` (0.74 ns) and 0.20 ns at ``ff_cold`` (0.67 ns), read at half
+   ``vdd``; the edges moved 0.022 to 0.032 ns, the held X difference rose
+   0.05 to 0.14% (the X side now tracks from the start of its pulse), and
+   the integrator's gain from the integrating run moved +0.03% at ``tt``,
+   +0.18% at ``ss_cold`` and -0.17% at ``ff_cold``. The front-end transient
+   took 21 to 29% less CPU and the integrating run 16 to 23% less.
+
 5 Benches
 =========
 

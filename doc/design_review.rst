@@ -404,10 +404,15 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        (+0.98% at ``tt``, -2.42% at ``ss_hot``, -2.61% at ``ss_cold``), and
        the sampling gates' resistance was never measured.
      - serious
-     - Open. The error budget term by term and a bench of the sampling
-       path's resistance come first.
+     - Partly fixed. The X-side drives of the phase generator are latches
+       held by the vref-side drives (failure note 4.11), so the X side
+       tracks from the start of its pulse: in ``signoff sim`` runs of
+       2026-12-21 ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
+       ``mismatch_yield`` was met at 0.95 (19 of 20 samples within 3%,
+       -1.38 to -3.24%). The error budget term by term and a bench of the
+       sampling path's resistance are still to come.
      - ``code_100mv_20mhz`` at every corner and ``mismatch_yield``
-       (pending ``slow-corner-loss``, ``munas:spec:mismatch_yield``).
+       (pending ``slow-corner-loss``).
    * - DR-26
      - CI took 90 to 94 minutes of wall time on 8 cores against the 120
        after which nothing lands.
@@ -422,9 +427,11 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        off alongside the macro's. Each saving was compared with a run
        without it (CPU budget). CI is still over 70 minutes on the present
        CI machine, whose cores are about half as fast as before. A profile
-       of the macro puts 40% of its time steps in the phase generator,
-       whose delay-gate chains are the next block to mend; that is not
-       done yet.
+       of the macro put 40% of its time steps in the phase generator, whose
+       X-side drives are now latches held by the vref-side drives in place
+       of delay-gate chains (failure note 4.11): the sampling order holds
+       by construction, the slow corners read about 0.6% closer to ``tt``,
+       and a front-end transient costs 21 to 29% less.
      - CI's wall time and each run's CPU time in its report (pending
        ``channel-cost``).
    * - DR-27

@@ -63,7 +63,8 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l21 lab=dl_n}
 C {devices/lab_pin.sym} 60 40 0 0 {name=l22 lab=tog}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l23 lab=tp}
 
-T {Csp switches: the vref side (sbp) opens three delay gates before the X side (sxp)} 300 -250 0 0 0.3 0.3 {}
+T {Csp switches: the X side (sxp) is a latch that pp sets and that holds while sbp is high, so it opens only after the vref side} 300 -250 0 0 0.22 0.22 {}
+T {has fallen past the latch threshold, at any corner and mismatch (three open-loop delay gates before: 40 ps lead with one at ss_cold)} 300 -225 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 420 -180 0 0 {name=xsbpo VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l24 lab=pp}
 C {devices/lab_pin.sym} 360 -160 0 0 {name=l25 lab=phi_t}
@@ -71,14 +72,16 @@ C {devices/lab_pin.sym} 480 -180 0 1 {name=l26 lab=sbp_i}
 C {sky130_stdcells/buf_2.sym} 620 -180 0 0 {name=xsbpb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l27 lab=sbp_i}
 C {devices/lab_pin.sym} 660 -180 0 1 {name=l28 lab=sbp}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 -100 0 0 {name=xsxpd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l29 lab=pp}
-C {devices/lab_pin.sym} 460 -100 0 1 {name=l30 lab=sxp_h}
+C {sky130_stdcells/a21o_1.sym} 420 -100 0 0 {name=xsxpl VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 -140 0 0 {name=l29 lab=sbp}
+C {devices/lab_pin.sym} 340 -100 0 0 {name=l30 lab=sxp}
+C {devices/lab_pin.sym} 340 -60 0 0 {name=l560 lab=pp}
+C {devices/lab_pin.sym} 500 -100 0 1 {name=l561 lab=sxp_i}
 C {sky130_stdcells/buf_2.sym} 620 -100 0 0 {name=xsxpb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l31 lab=sxp_i}
 C {devices/lab_pin.sym} 660 -100 0 1 {name=l32 lab=sxp}
 
-T {Csn switches, same order} 300 -30 0 0 0.3 0.3 {}
+T {Csn switches, same latch on sbn} 300 -30 0 0 0.3 0.3 {}
 C {sky130_stdcells/or2_1.sym} 420 40 0 0 {name=xsbno VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 360 20 0 0 {name=l33 lab=tp}
 C {devices/lab_pin.sym} 360 60 0 0 {name=l34 lab=phi2d_i}
@@ -86,24 +89,20 @@ C {devices/lab_pin.sym} 480 40 0 1 {name=l35 lab=sbn_i}
 C {sky130_stdcells/buf_2.sym} 620 40 0 0 {name=xsbnb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 40 0 0 {name=l36 lab=sbn_i}
 C {devices/lab_pin.sym} 660 40 0 1 {name=l37 lab=sbn}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 120 0 0 {name=xsxnd VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 120 0 0 {name=l38 lab=tp}
-C {devices/lab_pin.sym} 460 120 0 1 {name=l39 lab=sxn_h}
+C {sky130_stdcells/a21o_1.sym} 420 120 0 0 {name=xsxnl VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 340 80 0 0 {name=l38 lab=sbn}
+C {devices/lab_pin.sym} 340 120 0 0 {name=l39 lab=sxn}
+C {devices/lab_pin.sym} 340 160 0 0 {name=l562 lab=tp}
+C {devices/lab_pin.sym} 500 120 0 1 {name=l563 lab=sxn_i}
 C {sky130_stdcells/buf_2.sym} 620 120 0 0 {name=xsxnb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 580 120 0 0 {name=l40 lab=sxn_i}
 C {devices/lab_pin.sym} 660 120 0 1 {name=l41 lab=sxn}
 
-T {transfer window: waits for the toggle through three delay gates and for sxn to be low two delay gates} 0 220 0 0 0.3 0.3 {}
+T {transfer window: waits for the toggle through one delay gate and for sxn to be low two delay gates} 0 220 0 0 0.3 0.3 {}
 T {so the trough sample is open at least 0.5 ns before charge moves to the OTA at ff_cold} 0 250 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 100 320 0 0 {name=xtd1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 60 320 0 0 {name=l42 lab=tog}
 C {devices/lab_pin.sym} 140 320 0 1 {name=l43 lab=tog_d1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 260 320 0 0 {name=xtd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 220 320 0 0 {name=l44 lab=tog_d1}
-C {devices/lab_pin.sym} 300 320 0 1 {name=l45 lab=tog_d2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 100 480 0 0 {name=xtd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 60 480 0 0 {name=l65 lab=tog_d2}
-C {devices/lab_pin.sym} 140 480 0 1 {name=l66 lab=tog_d3}
 C {sky130_stdcells/dlygate4sd3_1.sym} 260 400 0 0 {name=xsxd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 220 400 0 0 {name=l67 lab=sxn_d1}
 C {devices/lab_pin.sym} 300 400 0 1 {name=l68 lab=sxn_d}
@@ -112,7 +111,7 @@ C {devices/lab_pin.sym} 60 400 0 0 {name=l46 lab=sxn}
 C {devices/lab_pin.sym} 140 400 0 1 {name=l47 lab=sxn_d1}
 C {sky130_stdcells/and2b_1.sym} 460 360 0 0 {name=xwin VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 400 340 0 0 {name=l48 lab=sxn_d}
-C {devices/lab_pin.sym} 400 380 0 0 {name=l49 lab=tog_d3}
+C {devices/lab_pin.sym} 400 380 0 0 {name=l49 lab=tog_d1}
 C {devices/lab_pin.sym} 520 360 0 1 {name=l50 lab=phi_t}
 
 T {transfer to the OTA or back to vref} 700 220 0 0 0.3 0.3 {}
@@ -136,15 +135,16 @@ C {devices/lab_pin.sym} 1060 480 0 1 {name=l62 lab=srn}
 C {sky130_stdcells/buf_2.sym} 1020 560 0 0 {name=xstep VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 980 560 0 0 {name=l63 lab=tog}
 C {devices/lab_pin.sym} 1060 560 0 1 {name=l64 lab=step_clk}
-T {balance pulses: the same windows in the transfer cycle, for the balance samplers} 1100 -250 0 0 0.3 0.3 {}
+T {balance pulses: the same windows in the transfer cycle, for the balance samplers; an or2 and a buffer, as the main X side has after its pulse} 1100 -250 0 0 0.22 0.22 {}
 C {sky130_stdcells/nor3_1.sym} 1220 -160 0 0 {name=xpp2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1160 -200 0 0 {name=l501 lab=sq_n}
 C {devices/lab_pin.sym} 1160 -160 0 0 {name=l502 lab=dl}
 C {devices/lab_pin.sym} 1160 -120 0 0 {name=l503 lab=tog_n}
 C {devices/lab_pin.sym} 1280 -160 0 1 {name=l504 lab=pp2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1420 -160 0 0 {name=xsxp2d VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1380 -160 0 0 {name=l505 lab=pp2}
-C {devices/lab_pin.sym} 1460 -160 0 1 {name=l506 lab=sxp2_i}
+C {sky130_stdcells/or2_1.sym} 1420 -160 0 0 {name=xsxp2o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1360 -180 0 0 {name=l505 lab=pp2}
+C {devices/lab_pin.sym} 1360 -140 0 0 {name=l505b lab=pp2}
+C {devices/lab_pin.sym} 1480 -160 0 1 {name=l506 lab=sxp2_i}
 C {sky130_stdcells/buf_2.sym} 1620 -160 0 0 {name=xsxp2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1580 -160 0 0 {name=l507 lab=sxp2_i}
 C {devices/lab_pin.sym} 1660 -160 0 1 {name=l508 lab=sxp2}
@@ -153,22 +153,10 @@ C {devices/lab_pin.sym} 1160 -40 0 0 {name=l509 lab=sq}
 C {devices/lab_pin.sym} 1160 0 0 0 {name=l510 lab=dl_n}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l511 lab=tog_n}
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l512 lab=tp2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1420 0 0 0 {name=xsxn2d VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l513 lab=tp2}
-C {devices/lab_pin.sym} 1460 0 0 1 {name=l514 lab=sxn2_i}
+C {sky130_stdcells/or2_1.sym} 1420 0 0 0 {name=xsxn2o VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} 1360 -20 0 0 {name=l513 lab=tp2}
+C {devices/lab_pin.sym} 1360 20 0 0 {name=l513b lab=tp2}
+C {devices/lab_pin.sym} 1480 0 0 1 {name=l514 lab=sxn2_i}
 C {sky130_stdcells/buf_2.sym} 1620 0 0 0 {name=xsxn2b VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l515 lab=sxn2_i}
 C {devices/lab_pin.sym} 1660 0 0 1 {name=l516 lab=sxn2}
-T {two more delay gates on each X-side drive: with one, the lead was 40 ps at ss_cold and the X side opened first under mismatch} 300 220 0 0 0.22 0.22 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 280 0 0 {name=xsxpd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 280 0 0 {name=l560 lab=sxp_h}
-C {devices/lab_pin.sym} 460 280 0 1 {name=l561 lab=sxp_g}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 360 0 0 {name=xsxnd2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 360 0 0 {name=l562 lab=sxn_h}
-C {devices/lab_pin.sym} 460 360 0 1 {name=l563 lab=sxn_g}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 440 0 0 {name=xsxpd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 440 0 0 {name=l570 lab=sxp_g}
-C {devices/lab_pin.sym} 460 440 0 1 {name=l571 lab=sxp_i}
-C {sky130_stdcells/dlygate4sd3_1.sym} 420 520 0 0 {name=xsxnd3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} 380 520 0 0 {name=l572 lab=sxn_g}
-C {devices/lab_pin.sym} 460 520 0 1 {name=l573 lab=sxn_i}

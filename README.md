@@ -31,7 +31,7 @@ Every figure below comes from the second `.ci/run` on a clean clone on 2026-12-2
 | `untrimmed_100mv_20mhz` | printed | 19.9 % | | ss_cold | extracted integrator | stretch (0.98 to 19.9 %) |
 | `untrimmed_500mv_15mhz` | printed | 1.72 % | | ff_cold | extracted integrator | stretch (0.14 to 1.72 %) |
 | `single_trim_27c` | printed | 1.04 % | | ss_cold | model | stretch (0.01 to 1.04 %) |
-| `mismatch_yield` | at least 0.95 | 0.75 | | ss_cold, 20 seeds | model on block runs | missed, pending: the samples read -1.43 to -3.31 % (mean -2.59 %, as the transistors read the corner), five past 3 % |
+| `mismatch_yield` | at least 0.95 | 0.95 | 0 | ss_cold, 20 seeds | model on block runs | met after the phase generator's X-side latches, 19 of 20 within 3 % (-1.38 to -3.24 %) in `signoff sim signoff/munas.toml mismatch --samples 20` of 2026-12-21; 0.75 in the run named above |
 | `integrator_settling` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.2 to 29.3 ns) |
 | `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS, in the clean-clone CI run of 2026-12-21) |
 | `sampling_edge` | at most 1 ns | 0.53 ns | 0.47 ns | tt, 15 MHz | extracted integrator | met (0.35 to 0.53 ns) |
@@ -56,7 +56,7 @@ Every figure below comes from the second `.ci/run` on a clean clone on 2026-12-2
 | `delay_rise_fall`, `delay_nonlinearity` (project, stretch) | printed | 0.085 and 0.027 ns | | ff_cold, ss_cold | schematic | printed |
 | `mismatch_*` (project, stretch) | printed | integrator gain +1.54 to +2.44 % against the drawn `Cs/Ci`, integrator offset -20.4 to +25.7 mV | | ss_cold, 20 seeds | extracted integrator, mismatch | printed |
 
-The channel rows are met at every corner, and the channel model agrees with the transistors within 1.01 % of reading at every corner. `mismatch_yield` is missed (0.75), because the slow-corner loss below sets the trimmed samples near -2.6 %. The slow corners read 100 mV at 20 MHz about 2.5% lower than `tt`, because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 8.1 mV at `ss_cold` after three attempts, and a whole channel run costs more than the 30 CPU minutes that the plan allows (`channel-cost`).
+The channel rows are met at every corner, and the channel model agrees with the transistors within 1.01 % of reading at every corner. `mismatch_yield` was missed (0.75) in that run, because the slow-corner loss below set the trimmed samples near -2.6 %. Since then each X-side drive of the phase generator is a latch held by its vref-side drive in place of three delay gates (design failure notes, 4.11), the X side tracks from the start of its pulse, and in `signoff sim` runs of 2026-12-21 `ss_cold` read 100 mV at 20 MHz -1.97 % (-2.61 % before) and `ss_hot` -1.84 % (-2.42 %), and 19 of the 20 mismatch samples read within 3 % (0.95, met with no margin). The slow corners still read lower than `tt`, because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 8.1 mV at `ss_cold` after three attempts, and a whole channel run costs more than the 30 CPU minutes that the plan allows (`channel-cost`).
 
 The output `code[11:0]` carries the code in quarter LSBs: the raw code times four minus the stored `offset_code`, clipped at 0.
 
