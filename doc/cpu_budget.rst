@@ -277,14 +277,14 @@ single run, starts only after the channel, model, mismatch, integrator
 step, edge, comparator noise and ADC model runs, and the faults follow
 the last run.
 
-Two clean-clone ``.ci/run`` runs were made on 2026-12-21 on the same
-8-core machine, whose speed moved by about a fifth with its other load
-over the day (the same channel conversion took 5 to 20% more CPU in the
-second run).
+Three clean-clone ``.ci/run`` runs were made on 2026-12-21 on 8-core
+machines of the same kind, whose speed moved by about a fifth with their
+other load over the day (the same channel conversion took 5 to 20% more
+CPU in the second run). The third ran on a fresh machine of that kind.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 36 36
+   :widths: 22 26 26 26
 
    * - 
      - First (03:36), savings of the previous section up to the session
@@ -292,27 +292,36 @@ second run).
      - Second (09:47), with the output pins, the charge tolerance, the
        power bench's step, the edge bench's tolerance and the integrator's
        configuration alongside
+     - Third (16:17), with the mends of failure notes 5.21 and 5.22 and
+       the latched X-side drives of the phase generator (failure note 4.11)
    * - channel, 9 runs
      - 18565 s (1667 to 2719 s a run)
      - 19080 s (up to 2467 s)
+     - 13852 s (up to 1888 s)
    * - mismatch, 20 seeds
      - 13513 s (609 to 723 s)
      - 12796 s (up to 789 s)
+     - 9498 s (up to 560 s)
    * - edge, 12 runs
      - 8769 s
      - 6421 s (up to 638 s)
+     - 6562 s (up to 640 s), with the settled-X run at 1e-4 again
    * - model, 4 runs
      - 7320 s (1310 to 2268 s)
      - 6275 s (up to 1901 s)
+     - 5314 s (up to 1614 s)
    * - power
      - about 1300 s, started at 109 minutes
      - 947 s, started at 97.7 minutes
+     - 1107 s, dispatched last of the large runs
    * - faults
      - not reached
      - 433 s, set by the ADC fault's 80 runs of ``adc_model``
+     - 391 s
    * - all runs
      - about 56000 s; stopped at 115 minutes
      - 49848 s; 7273 s of wall time (121 minutes)
+     - 39519 s; 6121 s of wall time (102 minutes)
 
 The second run ended SIGNOFF FAIL: ``sampling_edge`` read 22.2 ns at
 ``ff_cold`` and 15 MHz from a measure that took the wrong half cycle where
@@ -324,3 +333,12 @@ about 3 minutes on 8 cores, so on this machine CI would take about 124
 minutes, over the 70 of the plan and over the 120 after which nothing
 lands (pending ``channel-cost``). The phase generator, which set 40% of
 the macro's time steps, was mended after it (section 1).
+
+The third run ended SIGNOFF OPEN for ``signoff/munas.toml``, with the three
+X offset rows failing on the pending list and ``mismatch_yield`` met at
+0.95, and SIGNOFF PASS for ``signoff/integrator.toml``. It took 39519 CPU s,
+a fifth less than the second, and 6121 s of wall time on 8 cores: under
+the 120 minutes after which nothing lands, over the 70 of the plan. The
+run's CPU divided over 8 cores is 82 minutes; the other 20 come from the
+order of the runs, which puts the power bench (1107 s alone) after every
+large run, and from the faults, which follow the last run.

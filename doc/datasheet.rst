@@ -195,17 +195,21 @@ N     15 MHz      20 MHz
 8     2.500 us    2.150 us
 ====  ==========  ==========
 
-The gate-level power bench of the CI run of section 4 completed one
-conversion at N = 8 and 20 MHz in 2.09 us.
+The gate-level power bench of the CI run of 2026-12-20 completed one
+conversion at N = 8 and 20 MHz in 2.09 us; in the CI run of 2026-12-21 at
+16:17 it took 3.17 us, and the cause is not found (pending
+``power-bench-sequence``).
 
 4 Electrical characteristics
 ============================
 
-Every figure in this section comes from the second clean-clone CI run of
-2026-12-20 (the ``signoff run`` of both sign-off configurations, 89.7
-minutes of wall time on 8 cores) and from the bench named beside it. The
-transistor figures of sections 4.2 to 4.4 are identical in the first CI run
-of that day (62.6 minutes), which ran the same circuits. The figures of
+The figures of sections 4.2 and 4.3 come from the clean-clone CI run of
+2026-12-21 started at 16:17 (the ``signoff run`` of both sign-off
+configurations, 102 minutes of wall time on 8 cores), the first with the
+phase generator's latched X-side drives (Munas design failure notes,
+section 4.11), and from the bench named beside each. Every other figure in
+this section comes from the second clean-clone CI run of 2026-12-20 (89.7
+minutes), made before that change, unless it names its run. The figures of
 sections 4.5 and 4.6 come from the channel model, built from block runs on
 transistors at each corner, and those of section 4.7 from RTL simulation
 and the OpenROAD flow. Where the source is given as extracted, the integrator and its OTA are simulated from their
@@ -232,7 +236,7 @@ temperature                 -40 to 125 C
 tone frequency              15 to 20 MHz
 tone amplitude at ``vin``   up to 0.55 V peak, run at 100, 300 and 500 mV
 N                           1, 2, 4 or 8
-supply power                0.84 mW at ``tt``, 20 MHz, 300 mV, N = 8 (CI,
+supply power                0.83 mW at ``tt``, 20 MHz, 300 mV, N = 8 (CI,
                             ``power``)
 ==========================  ===================================================
 
@@ -258,40 +262,41 @@ the control logic in section 4.7.
 =================================  ==========  =========================  ==================  ====================  ==========  =======
 Row                                Limit       Figure (range)             Corner              Bench                 Source      Status
 =================================  ==========  =========================  ==================  ====================  ==========  =======
-``code_typical``                   max 1 %     0.64 %                     ``tt``, 300 mV,     ``channel``           extracted   met
+``code_typical``                   max 1 %     0.71 %                     ``tt``, 300 mV,     ``channel``           extracted   met
                                                                           17.5 MHz
-``code_100mv_20mhz``               max 3 %     2.61 % (0.91 to 2.61)      ``ss_cold``         ``channel``           extracted   met
-``code_500mv_15mhz``               max 3 %     1.12 % (0.14 to 1.12)      ``ss_hot``          ``channel``           extracted   met
-``untrimmed_100mv_20mhz``          printed     19.9 % (0.98 to 19.9)      ``ss_cold``         ``channel``           extracted   printed
-``untrimmed_500mv_15mhz``          printed     1.72 % (0.14 to 1.72)      ``ff_cold``         ``channel``           extracted   printed
-``integrator_settling``            max 30 ns   29.34 ns (12.17 to 29.34)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
+``code_100mv_20mhz``               max 3 %     1.97 % (0.34 to 1.97)      ``ss_cold``         ``channel``           extracted   met
+``code_500mv_15mhz``               max 3 %     1.03 % (0.09 to 1.03)      ``ss_hot``          ``channel``           extracted   met
+``untrimmed_100mv_20mhz``          printed     20.0 % (0.15 to 20.0)      ``ss_cold``         ``channel``           extracted   printed
+``untrimmed_500mv_15mhz``          printed     1.74 % (0.00 to 1.74)      ``ff_cold``         ``channel``           extracted   printed
+``integrator_settling``            max 30 ns   29.16 ns (12.19 to 29.16)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
 ``integrator_settling_extracted``  max 30 ns   29.33 ns (12.16 to 29.33)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
                                                                                               of the integrator
                                                                                               configuration
-``sampling_edge``                  max 1 ns    0.53 ns (0.35 to 0.53)     ``tt``, 15 MHz      ``edge``              extracted   met
+``sampling_edge``                  max 1 ns    0.59 ns (0.31 to 0.59)     ``tt``, 15 MHz      ``edge``              extracted   met
 ``comparator_noise``               max 0.4 mV  0.26 mV (0.15 to 0.26)     ``ss_hot``          ``comparator_noise``  schematic,  met
                                                                                                                     ``.noise``
-``supply_power``                   max 6 mW    0.84 mW                    ``tt``, 20 MHz      ``power``             extracted,  met
+``supply_power``                   max 6 mW    0.83 mW                    ``tt``, 20 MHz      ``power``             extracted,  met
                                                                                                                     logic as
                                                                                                                     kit gates
 ``ota_stability``                  min 60 deg  63.5 deg (63.5 to 74.0)    ``ff_cold``, N = 8  ``ota_loop``          schematic   met
 ``gain_stage_stability``           min 60 deg  73.4 deg (73.4 to 87.6)    ``ss_cold``         ``gain_loop``         schematic   met
-``startup``                        max 20 us   7.83 us (4.33 to 7.83)     ``ss_hot``          ``startup``           extracted   met
+``startup``                        max 20 us   7.82 us (4.34 to 7.82)     ``ss_hot``          ``startup``           extracted   met
 =================================  ==========  =========================  ==================  ====================  ==========  =======
 
 The channel rows run at N = 8. ``integrator_settling`` loads the extracted
 integrator with the CDAC's schematic. The same run in the integrator's own
-configuration stays open because signoff holds its row until the CDAC, the
-bench's load, is drawn. ``comparator_noise`` and the integrator's hold noise
+configuration, which also loads it with the CDAC's schematic, is signed off
+there (SIGNOFF PASS). ``comparator_noise`` and the integrator's hold noise
 are ``.noise`` estimates, because ngspice has no periodic noise analysis and
 its devices are silent in a transient. ``ota_stability`` runs the OTA's
 schematic without wire loads at N = 1 and 8. ``supply_power`` is the mean
 over one conversion from a settled state, with the control logic as kit
-gates (0.462 mA from ``vdd`` at 1.8 V, ``ibias`` included, and 5.1 uA from
+gates (0.458 mA from ``vdd`` at 1.8 V, ``ibias`` included, and 3.6 uA from
 ``vref``).
 
 The plot below is the step of ``integrator_settling`` at its worst corner,
-``ss_hot``, drawn from that run's waveform of the extracted integrator by
+``ss_hot``, drawn from the waveform of the extracted integrator in the CI run
+of 2026-12-20 by
 ``make datasheet-plots`` (``DATASHEET_RUN`` names the run's folder and
 ``DATASHEET_LABEL`` the run). The transfer starts at 161 ns, and ``vout`` stays
 within 0.1% of its 0.536 V step from 29.34 ns later.
@@ -315,16 +320,16 @@ means delay code 16 and an offset code of 160, the nominal pedestal.
 -----------  -------------------------------  -------------------------------
 Corner       Code  vin    Untrimmed  Trimmed  Code  vin    Untrimmed  Trimmed
 ===========  ====  =====  =========  =======  ====  =====  =========  =======
-``tt``       11    -0.39  -0.98      +0.98    19    -0.01  +0.40      +0.59
-``ss_cold``  6     -1.23  -19.91     -2.61    14    -0.34  -0.24      -0.14
-``ss_hot``   7     -0.92  -12.28     -2.42    15    -0.25  -0.14      -1.12
-``ff_cold``  14    +0.03  +3.49      -0.91    22    +0.16  -1.72      +1.11
+``tt``       11    -0.24  -0.15      +0.34    19    +0.04  +0.35      +0.64
+``ss_cold``  6     -1.13  -19.99     -1.97    14    -0.30  -0.09      -0.09
+``ss_hot``   7     -0.76  -11.43     -1.84    15    -0.20  +0.00      -1.03
+``ff_cold``  14    +0.08  +4.41      -0.47    22    +0.18  -1.74      +0.94
 ===========  ====  =====  =========  =======  ====  =====  =========  =======
 
 Code is the delay code chosen, and vin is the amplitude at ``vin`` against
 the tank's nominal peak, in percent. At ``tt`` the 300 mV, 17.5 MHz row
-trimmed to code 14 and read +0.64% (+1.54% untrimmed), with ``vin`` 0.03%
-above its nominal peak. The offset codes stored by the bench were 170 to 178
+trimmed to code 14 and read +0.71% (+1.77% untrimmed), with ``vin`` 0.12%
+above its nominal peak. The offset codes stored by the bench were 171 to 181
 quarter LSB over the corners.
 
 4.4 Project rows
@@ -563,8 +568,9 @@ between ``vin`` and the nominal peak (section 7).
 7 Unmet and out-of-reach rows
 =============================
 
-The items below are unmet in the CI run of section 4, or are figures of the
-design that fall outside a target of the plan. Each stands in the pending
+The items below are unmet in the CI run of sections 4.2 and 4.3 (2026-12-21,
+16:17), or are figures of the design that fall outside a target of the
+plan. Each stands in the pending
 list with its best figure.
 
 .. list-table::
@@ -575,9 +581,9 @@ list with its best figure.
      - Best figure
      - Standing
    * - ``x_offset_100mv``, ``x_offset_500mv``, ``x_offset_edge``
-     - 2.40 mV at ``ff_cold``, 3.04 mV at ``ss_cold``, 8.13 mV at
+     - 2.61 mV at ``ff_cold``, 2.82 mV at ``ss_cold``, 7.63 mV at
        ``ss_cold`` and 20 MHz, against 2 mV. The edge bench is within
-       0.8 mV at the other corners.
+       0.7 mV at the other corners.
      - Missed after three recorded attempts: NMOS dummies, a larger ``Chp``
        with a smaller ``Rhp``, and the balance samplers (Munas design
        failure notes, sections 4.6 and 4.8). An offset ``d`` of X enters the
@@ -585,33 +591,33 @@ list with its best figure.
        0.1% of reading at 100 mV. The channel rows are met with these
        offsets in place.
    * - ``mismatch_yield``
-     - 0.75 (15 of 20 samples within 3% at ``ss_cold``, 100 mV and
-       20 MHz) against 0.95 in the run of this table; 0.95 (19 of 20,
-       -1.38 to -3.24%) in ``signoff sim signoff/munas.toml mismatch
-       --samples 20`` of 2026-12-21, after the phase generator's X-side
-       latches.
+     - 0.95 (19 of 20 samples within 3% at ``ss_cold``, 100 mV and
+       20 MHz, -1.38 to -3.24%) against 0.95; 0.75 in the CI run of
+       2026-12-20, before the phase generator's X-side latches.
      - Met with no margin since the latches (Munas design failure notes,
        section 4.11), which moved the slow corners about 0.6% towards
        ``tt``. Before them the slow-corner loss set the samples near -2.6%,
        and the edge residual of the tester's trim and the integrator's
        spread took a quarter of them past 3%.
    * - Channel cost
-     - 1293 to 1931 s of wall time a whole-channel run, 1823 and 1931 s at
-       ``ff_cold``.
-     - Over the 30 minutes a run that the plan allows. The channel bench's
-       time-out is 60 minutes until the cost is mended.
+     - 1308 to 1888 CPU s a whole-channel run, the longest at ``ff_cold``;
+       CI 102 minutes of wall time on 8 cores.
+     - Over the 30 minutes a run that the plan allows on this CI machine,
+       and CI over its 70 minutes (Munas CPU budget, section 4). The
+       channel bench's time-out is 75 minutes until the cost is mended.
    * - Settling margin
-     - 29.34 ns at ``ss_hot`` against 30 ns.
-     - Met with 0.66 ns to spare. Wider X-side sampling gates, which would
+     - 29.16 ns at ``ss_hot`` against 30 ns.
+     - Met with 0.84 ns to spare. Wider X-side sampling gates, which would
        mend the slow-corner loss, take it to 30.05 ns.
    * - Slow-corner loss
-     - 100 mV at 20 MHz reads -2.61% at ``ss_cold`` against +0.98% at
-       ``tt``.
-     - The X-side gates track slowly at ``ss_cold``. The spread of 3.6% is
+     - 100 mV at 20 MHz reads -1.97% at ``ss_cold`` against +0.34% at
+       ``tt`` (-2.61% against +0.98% before the phase generator's X-side
+       latches).
+     - The X-side gates track slowly at ``ss_cold``. The spread of 2.3% is
        wider than the plan's 0.8% gain-spread line. The ``Ci`` fraction
        centres the corners, so the row is met at both ends.
    * - Tank load
-     - ``vin`` 1.23% below the nominal peak at ``ss_cold``, 100 mV and
+     - ``vin`` 1.13% below the nominal peak at ``ss_cold``, 100 mV and
        20 MHz.
      - Over the 1% between ``vin`` and the nominal peak (section 6).
    * - Squarer delay over amplitude
@@ -631,8 +637,8 @@ list with its best figure.
    * - Comparator offset against the pedestal
      - sd 14.5 mV, worst -36.7 mV over 20 seeds at ``ss_cold``.
      - Nearly uses up the 40-LSB pedestal (about 39 mV). In the mismatch
-       bench's model the worst sample's offset conversion reads raw code 1,
-       one code above clipping. Not run on the whole channel.
+       bench's model the worst sample stores offset code 27 (raw code about
+       7), seven codes above clipping. Not run on the whole channel.
    * - OTA margin at the resistor corner
      - 60.7 deg at the crossed corner ``ss_cold_rclow``, N = 8.
      - 0.7 deg inside the limit. The extracted OTA's margin is not run,

@@ -21,42 +21,42 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operation, the trim proc
 
 The table gives every row of the specification with the figure measured so far. The integrator and its OTA are simulated from their extracted layout (capacitance only) in every bench, and the other blocks from their xschem netlists with junction areas and estimated wire loads. A row marked pending stands in `signoff/pending` with its reason.
 
-Every figure below comes from the second `.ci/run` on a clean clone on 2026-12-20 (the `signoff run` of `signoff/munas.toml` and `signoff/integrator.toml` inside it, SIGNOFF OPEN for both, 89.7 minutes of wall time on 8 cores), and is the worst over the row's corners, with the margin to the limit. The transistor figures are identical in the first run of that day, which ran the same circuits.
+Every figure below comes from the third `.ci/run` on a clean clone on 2026-12-21, started at 16:17 (the `signoff run` of `signoff/munas.toml`, SIGNOFF OPEN, and of `signoff/integrator.toml`, SIGNOFF PASS, inside it; 102 minutes of wall time on 8 cores), and is the worst over the row's corners, with the margin to the limit.
 
 | Row | Limit | Value | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| `code_typical` | at most 1 % | 0.64 % | 0.36 % | tt | extracted integrator | met |
-| `code_100mv_20mhz` | at most 3 % | 2.61 % | 0.39 % | ss_cold | extracted integrator | met (0.91 to 2.61 %) |
-| `code_500mv_15mhz` | at most 3 % | 1.12 % | 1.88 % | ss_hot | extracted integrator | met (0.14 to 1.12 %) |
-| `untrimmed_100mv_20mhz` | printed | 19.9 % | | ss_cold | extracted integrator | stretch (0.98 to 19.9 %) |
-| `untrimmed_500mv_15mhz` | printed | 1.72 % | | ff_cold | extracted integrator | stretch (0.14 to 1.72 %) |
-| `single_trim_27c` | printed | 1.04 % | | ss_cold | model | stretch (0.01 to 1.04 %) |
-| `mismatch_yield` | at least 0.95 | 0.95 | 0 | ss_cold, 20 seeds | model on block runs | met after the phase generator's X-side latches, 19 of 20 within 3 % (-1.38 to -3.24 %) in `signoff sim signoff/munas.toml mismatch --samples 20` of 2026-12-21; 0.75 in the run named above |
-| `integrator_settling` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.2 to 29.3 ns) |
-| `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS, in the clean-clone CI run of 2026-12-21) |
-| `sampling_edge` | at most 1 ns | 0.53 ns | 0.47 ns | tt, 15 MHz | extracted integrator | met (0.35 to 0.53 ns) |
+| `code_typical` | at most 1 % | 0.71 % | 0.29 % | tt | extracted integrator | met |
+| `code_100mv_20mhz` | at most 3 % | 1.97 % | 1.03 % | ss_cold | extracted integrator | met (0.34 to 1.97 %) |
+| `code_500mv_15mhz` | at most 3 % | 1.03 % | 1.97 % | ss_hot | extracted integrator | met (0.09 to 1.03 %) |
+| `untrimmed_100mv_20mhz` | printed | 20.0 % | | ss_cold | extracted integrator | stretch (0.15 to 20.0 %) |
+| `untrimmed_500mv_15mhz` | printed | 1.74 % | | ff_cold | extracted integrator | stretch (0.00 to 1.74 %) |
+| `single_trim_27c` | printed | 0.88 % | | ss_cold | model | stretch (0.05 to 0.88 %) |
+| `mismatch_yield` | at least 0.95 | 0.95 | 0 | ss_cold, 20 seeds | model on block runs | met, 19 of 20 samples within 3 % (-1.38 to -3.24 %) |
+| `integrator_settling` | at most 30 ns | 29.2 ns | 0.8 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.2 to 29.2 ns) |
+| `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS) |
+| `sampling_edge` | at most 1 ns | 0.59 ns | 0.41 ns | tt, 15 MHz | extracted integrator | met (0.31 to 0.59 ns) |
 | `comparator_noise` | at most 0.4 mV | 0.26 mV | 0.14 mV | ss_hot | schematic, `.noise` estimate | met (0.15 to 0.26 mV) |
 | `adc_enob` | at least 8.7 bit | 9.54 bit | 0.84 bit | ss_hot, 20 seeds | model on block runs, comparator noise a `.noise` estimate | met (9.54 to 9.83 bit) |
-| `supply_power` | at most 6 mW | 0.84 mW | 5.16 mW | tt, 20 MHz | extracted integrator, logic as kit gates | met |
+| `supply_power` | at most 6 mW | 0.83 mW | 5.17 mW | tt, 20 MHz | extracted integrator, logic as kit gates | met |
 | `ota_stability` | at least 60 deg | 63.5 deg | 3.5 deg | ff_cold, N = 8 | OTA schematic without wire loads | met (63.5 to 74.0 deg) |
 | `gain_stage_stability` | at least 60 deg | 73.4 deg | 13.4 deg | ss_cold | schematic | met (73.4 to 87.6 deg) |
 | `startup` | at most 20 us | 7.8 us | 12.2 us | ss_hot | extracted integrator | met (4.3 to 7.8 us) |
-| `model_agreement` | at most 1.5 % | 1.01 % | 0.49 % | ss_hot | model against one conversion with the extracted integrator | met (0.07 to 1.01 %) |
+| `model_agreement` | at most 1.5 % | 0.98 % | 0.52 % | ss_hot | model against one conversion with the extracted integrator | met (0.07 to 0.98 %) |
 | `logic_bench`, `logic_reset`, `logic_routed` | 0 failures, 0 unknowns, 0 violations | 0, 0, 0 | | | Icarus (36 cases, 832 output bits), OpenROAD flow | met |
 | `logic_setup_slow`, `logic_hold_slow`, `logic_setup_fast`, `logic_hold_fast` | at least 0 ns | 6.37, 1.07, 8.73, 0.17 ns | 0.17 ns | `ss_n40C_1v60`, `ff_n40C_1v95`, 5 % derate | OpenROAD flow, OpenSTA | met |
 | `phi2_count` (project) | 0 | 0 | | every corner, N = 8 | extracted integrator | met |
-| `x_offset_100mv` (project) | at most 2 mV | 2.40 mV | | ff_cold | extracted integrator | missed (1.01 to 2.40 mV), pending |
-| `x_offset_500mv` (project) | at most 2 mV | 3.04 mV | | ss_cold | extracted integrator | missed (2.30 to 3.04 mV), pending |
-| `x_offset_edge` (project) | at most 2 mV | 8.13 mV | | ss_cold, 20 MHz | extracted integrator | missed (0.04 to 8.13 mV, over 2 mV only at ss_cold), pending |
+| `x_offset_100mv` (project) | at most 2 mV | 2.61 mV | | ff_cold | extracted integrator | missed (1.05 to 2.61 mV), pending |
+| `x_offset_500mv` (project) | at most 2 mV | 2.82 mV | | ss_cold | extracted integrator | missed (2.01 to 2.82 mV), pending |
+| `x_offset_edge` (project) | at most 2 mV | 7.63 mV | | ss_cold, 20 MHz | extracted integrator | missed (0.10 to 7.63 mV, over 2 mV only at ss_cold), pending |
 | `cdac_slope` (project, stretch) | printed | 1.50 % | | ff_cold | schematic | printed (0.78 to 1.50 %) |
 | `cdac_dnl` (project, stretch) | at most 0.5 LSB | 0.14 LSB | | ff_cold, 20 seeds | schematic, mismatch | met (0.03 to 0.14 LSB) |
 | `squarer_spread` (project, stretch) | printed | 0.97 ns | | ss_cold, 20 MHz | schematic | printed, over the 0.5 ns of the plan at the ss corners and at ff_cold at 15 MHz |
 | `integrator_hold_noise_n1`, `_n8` (project, stretch) | printed | 0.088 and 0.085 mV | | ss_hot | extracted integrator, `.noise` estimate | printed |
 | `delay_d0`, `delay_d31`, `delay_lsb` (project, stretch) | printed | 4.87 to 5.58, 20.6 to 24.8, 0.51 to 0.62 ns | | every corner | schematic | printed |
 | `delay_rise_fall`, `delay_nonlinearity` (project, stretch) | printed | 0.085 and 0.027 ns | | ff_cold, ss_cold | schematic | printed |
-| `mismatch_*` (project, stretch) | printed | integrator gain +1.54 to +2.44 % against the drawn `Cs/Ci`, integrator offset -20.4 to +25.7 mV | | ss_cold, 20 seeds | extracted integrator, mismatch | printed |
+| `mismatch_*` (project, stretch) | printed | integrator gain +1.71 to +2.65 % against the drawn `Cs/Ci`, integrator offset -15.6 to +35.5 mV | | ss_cold, 20 seeds | extracted integrator, mismatch | printed |
 
-The channel rows are met at every corner, and the channel model agrees with the transistors within 1.01 % of reading at every corner. `mismatch_yield` was missed (0.75) in that run, because the slow-corner loss below set the trimmed samples near -2.6 %. Since then each X-side drive of the phase generator is a latch held by its vref-side drive in place of three delay gates (design failure notes, 4.11), the X side tracks from the start of its pulse, and in `signoff sim` runs of 2026-12-21 `ss_cold` read 100 mV at 20 MHz -1.97 % (-2.61 % before) and `ss_hot` -1.84 % (-2.42 %), and 19 of the 20 mismatch samples read within 3 % (0.95, met with no margin). The slow corners still read lower than `tt`, because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 8.1 mV at `ss_cold` after three attempts, and a whole channel run costs more than the 30 CPU minutes that the plan allows (`channel-cost`).
+The channel rows are met at every corner, and the channel model agrees with the transistors within 0.98 % of reading at every corner. Each X-side drive of the phase generator is a latch held by its vref-side drive, in place of three delay gates (design failure notes, 4.11): the sampling order holds by construction, the X side tracks from the start of its pulse, and the slow corners read 100 mV at 20 MHz about 0.6 % closer to `tt` than before (`ss_cold` -1.97 % against -2.61 %). `mismatch_yield` is met with no margin, 19 of 20 samples within 3 %. The slow corners still read lower than `tt` (+0.34 %), because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 7.6 mV at `ss_cold` after three attempts, and a whole channel run costs more than the 30 CPU minutes that the plan allows (`channel-cost`).
 
 The output `code[11:0]` carries the code in quarter LSBs: the raw code times four minus the stored `offset_code`, clipped at 0.
 
