@@ -16,6 +16,7 @@ import frontend  # noqa: E402
 import munas_sim as sim  # noqa: E402
 
 SAR_PERIOD = 40e-9
+COSIM = sim.ROOT / "build" / "rtl" / "munas_ctrl_cosim.vvp"
 TSTEP = "0.5n"
 XTRTOL = 7
 UNTRIMMED_CODE = 16
@@ -51,6 +52,9 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
     """The whole macro on the tank. SECOND, when given, holds the trim and
     offset code set after the first conversion."""
     vdd = env["vdd"]
+    if not COSIM.exists():
+        # without it the logic never starts and the run ends with no done pulse
+        raise sim.SimulationError(f"no control-logic model {COSIM.name}; run make logic")
     nsel = {1: 0, 2: 1, 4: 2, 8: 3}[nsteps]
     pins = {"offset_mode": vdd if offset_mode else 0.0, "start": vdd,
             "nsel0": vdd if nsel & 1 else 0.0, "nsel1": vdd if nsel & 2 else 0.0}
@@ -76,7 +80,7 @@ def macro_deck(env, fsig, vpk, nsteps, trim, offset, offset_mode, second=None, t
              f".model munas_logic_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} "
              "rise_delay=50p fall_delay=50p)",
              f".model munas_logic d_cosim simulation=\"ivlng\" "
-             f"sim_args=[\"{sim.ROOT}/build/rtl/munas_ctrl_cosim.vvp\"] delay=200p",
+             f"sim_args=[\"{COSIM}\"] delay=200p",
              f".model munas_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef=0 "
              "t_rise=200p t_fall=200p)",
              "",

@@ -92,7 +92,8 @@ corner and mismatch, the X side tracks from the start of its pulse, the
 slow corners read 100 mV at 20 MHz about 0.6% closer to ``tt`` (``ss_cold``
 -1.97% against -2.61%, ``ss_hot`` -1.84% against -2.42%; ``signoff sim
 signoff/munas.toml channel`` at each corner, 2026-12-21, against the second
-clean-clone CI run) and ``tt`` reads 300 mV at 17.5 MHz +0.71% against
+clean-clone CI run; the integrator from its extracted layout, every other
+block from its schematic, and the same figures in the third CI run) and ``tt`` reads 300 mV at 17.5 MHz +0.71% against
 +0.64%. One front-end transient at the trimmed code took 21% less CPU at
 ``tt``, 29% at ``ss_cold`` and 22% at ``ff_cold``, and the integrating run
 17%, 16% and 23% less (scratch comparison, failure note 4.11). The power

@@ -345,7 +345,8 @@ by an inverter. The scratch decks named below drive the line and
    Thirteen delay gates became three. In scratch runs of one front-end
    transient at the trimmed code of the second clean-clone CI run (100 mV
    at 20 MHz, ``signoff sim`` of a comparison command bench that is not
-   kept, 2026-12-21), against the delay-gate generator, the X side opened
+   kept, 2026-12-21; the integrator from its extracted layout, every other
+   block from its schematic), against the delay-gate generator, the X side opened
    0.28 ns after the vref side at ``tt`` (1.02 ns before), 0.46 ns at
    ``ss_cold`` (0.74 ns) and 0.20 ns at ``ff_cold`` (0.67 ns), read at half
    ``vdd``; the edges moved 0.022 to 0.032 ns, the held X difference rose
@@ -576,6 +577,16 @@ by an inverter. The scratch decks named below drive the line and
    0.56 ns. signoff took 0.049 mV for a figure without its unit's prefix,
    so the edge and channel benches list ``x_offset_abs_mv`` as printed in
    mV.
+
+5.23 Macro run without the control logic's model
+   On a fresh checkout built with ``make netlists layout gates`` and not
+   ``make logic``, three channel runs of ``signoff sim`` (2026-12-21) ran
+   their trim searches and then 6 us of the macro each, and failed with
+   "offset conversion never finished": ngspice's co-simulation found no
+   ``munas_ctrl_cosim.vvp``, the logic never left reset, and nothing said
+   so. The macro's deck now refuses to be written without that model and
+   names ``make logic`` (unit test in ``tests/test_munas_sim.py``); the
+   deck text is otherwise unchanged.
 
 6 CDAC and comparator bench
 ===========================

@@ -407,7 +407,8 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
      - Partly fixed. The X-side drives of the phase generator are latches
        held by the vref-side drives (failure note 4.11), so the X side
        tracks from the start of its pulse: in ``signoff sim`` runs of
-       2026-12-21 ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
+       2026-12-21 and in the clean-clone CI run of that day at 16:17
+       (extracted integrator) ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
        ``mismatch_yield`` was met at 0.95 (19 of 20 samples within 3%,
        -1.38 to -3.24%). The error budget term by term and a bench of the
        sampling path's resistance are still to come.

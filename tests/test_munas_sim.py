@@ -268,3 +268,13 @@ def test_stored_offset_is_the_exact_offset_less_half_an_lsb():
     assert channel.stored_offset(41.3) == 163
     assert channel.stored_offset(41.9) == 166
     assert channel.stored_offset(0.2) == 0
+
+
+def test_macro_deck_refuses_a_missing_logic_model(monkeypatch, tmp_path):
+    """Without the control logic's co-simulation model the macro never
+    finishes a conversion; the deck is refused before any run."""
+    import channel
+    monkeypatch.setattr(channel, "COSIM", tmp_path / "missing.vvp")
+    env = {"vdd": 1.8, "vref": 1.0, "ibias": 1e-5, "header": "h", "netlist": "n"}
+    with pytest.raises(channel.sim.SimulationError, match="make logic"):
+        channel.macro_deck(env, 20e6, 0.1, 8, 16, 160, False)
