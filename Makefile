@@ -125,6 +125,7 @@ demo: all
 # recorded in the CPU budget before the benches rely on it
 SAVINGS := saving_xtrtol saving_bypass saving_fingers saving_pins saving_reltol saving_session \
            saving_chgtol saving_output_buffers saving_tstep_0p2 saving_tstep_0p5 \
+           saving_control_buffers saving_cdac_buffers saving_pin_sources \
            saving_integrating_reltol
 
 saving-check: all

@@ -24,7 +24,8 @@ def run(env, folder):
     figures = {}
 
     results, trim, cpu = frontend.search(env, fsig, vpk, folder, extra_codes=LINE_CODES, settle=True,
-                                         reltol=frontend.LOOSE_RELTOL, chgtol=None)
+                                         reltol=frontend.LOOSE_RELTOL, chgtol=None,
+                                         pins=frontend.EDGE_PIN_DRIVE)
     best = results[trim]
     figures["trim_code"] = trim
     figures["edge_peak_ns"] = best["peak"] * 1e9

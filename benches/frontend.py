@@ -39,7 +39,17 @@ def gload(fsig):
 # its settled-X run, over which 1e-3 moved X by up to 13 mV, does not.
 RELTOL = None
 BYPASS = False
-BUFFERED_PINS = True
+# How the decks drive a pin that only holds a level: "buffer" (a kit
+# buffer, as the tester's pin drivers give), "resistor" (1 kOhm) or
+# "source" (a DC source on the pin). A source took 30 to 34% off a
+# front-end transient and moved its edges by 0.04 ns at most, but that
+# flipped the near tie of the trim at ss_cold and 20 MHz, where one code
+# moves the reading by about 1%, and the buffers it drops come before the
+# timing path in the deck, so every mismatch sample drew other devices
+# (CPU budget). Only the edge bench, whose rows are the edges themselves,
+# takes the source; pins with edges always keep their kit buffers.
+PIN_DRIVE = "buffer"
+EDGE_PIN_DRIVE = "source"
 LOOSE_RELTOL = 1e-3
 # the sign-off header's relative tolerance, which the settled-X run sets again
 # in a session whose search took LOOSE_RELTOL
@@ -63,30 +73,34 @@ def options(bypass=BYPASS, reltol=RELTOL, chgtol=None):
             + (f" chgtol={chgtol:g}" if chgtol is not None else ""))
 
 
-def static_source(name, node, volts, buffered=True):
+def static_source(name, node, volts, drive="buffer"):
     """A pin level through a kit buffer, as the tester's pin drivers give,
-    or a DC level through 1 kOhm where BUFFERED is false."""
-    if not buffered:
+    or, by DRIVE, a DC level through 1 kOhm or a DC source on the pin."""
+    if drive == "resistor":
         return f"v{name} {node}_s 0 {volts}\nr{name} {node}_s {node} 1k\n"
+    if drive == "source":
+        return f"v{name} {node} 0 {volts}\n"
+    if drive != "buffer":
+        raise sim.SimulationError(f"no pin drive {drive}")
     return (f"v{name} {node}_s 0 {volts}\n"
             f"xb{name} {node}_s 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2\n")
 
 
 def deck(env, fsig, vpk, codes, tag, tstop=None, tstep=TSTEP, release=None, offset_run=False,
-         bypass=BYPASS, buffered=BUFFERED_PINS, reltol=RELTOL, chgtol=CHGTOL):
+         bypass=BYPASS, pins=PIN_DRIVE, reltol=RELTOL, chgtol=CHGTOL):
     """One deck that runs a transient for every delay code in CODES. With
     RELEASE (s) the integrator leaves reset then and integrates every step
     into eight units of Ci, and vout and phi2 are written too. OFFSET_RUN
     adds a transient in offset mode with the tank silent and clk_off at
-    FSIG, whose file ends in _offset. Pins that only hold a level go
-    through kit buffers where BUFFERED is true; pins with edges always do."""
+    FSIG, whose file ends in _offset. Pins that only hold a level are
+    driven as PINS says; pins with edges always pass kit buffers."""
     period = 1.0 / fsig
     if tstop is None:
         tstop = MEASURED_STOP * period
     vdd = env["vdd"]
 
     def level(name, node, volts):
-        return static_source(name, node, volts, buffered)
+        return static_source(name, node, volts, pins)
 
     lines = [f"* munas front end, {tag}",
              f".include {env['header']}",
@@ -329,7 +343,7 @@ def step_transfers(time, waves, fsig, vdd):
 
 
 def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, reltol=RELTOL,
-                    chgtol=CHGTOL, tstep=INTEGRATING_TSTEP):
+                    chgtol=CHGTOL, tstep=INTEGRATING_TSTEP, pins=PIN_DRIVE):
     """Timing path and integrator at CODE with the integrator released after
     the settling periods, integrating STEPS steps through the phase
     generator's own phases, once on the tone and once in offset mode with
@@ -340,7 +354,7 @@ def integrating_run(env, fsig, vpk, folder, code, steps=INTEGRATING_STEPS, relto
     release = PERIODS_SETTLE / fsig
     tstop = release + (2 * steps + 1.5) / fsig
     text = deck(env, fsig, vpk, [code], "integrating", tstop=tstop, tstep=tstep, release=release,
-                offset_run=True, reltol=reltol, chgtol=chgtol)
+                offset_run=True, reltol=reltol, chgtol=chgtol, pins=pins)
     _, cpu = sim.run_deck(text, folder, "frontend_integrating")
     names = NAMES + ["vout", "phi2"]
     time, waves = sim.read_wrdata(folder / f"frontend_integrating_{code}.txt", names)
@@ -366,8 +380,8 @@ def squarer_delays(env, fsig, amplitudes, folder):
              f".include {sim.ROOT}/benches/tank.inc",
              options(),
              f"vdd vdd 0 {vdd}",
-             static_source("off", "offset_mode", 0, BUFFERED_PINS),
-             static_source("clkoff", "clk_off", 0, BUFFERED_PINS)]
+             static_source("off", "offset_mode", 0),
+             static_source("clkoff", "clk_off", 0)]
     names = []
     for index, amplitude in enumerate(amplitudes):
         lines += [f"xtank{index} vin{index} 0 munas_tank fsig={fsig} vpk={amplitude} "
@@ -443,7 +457,8 @@ def next_code(results, code, lsb):
     return neighbour
 
 
-def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, chgtol=CHGTOL):
+def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, chgtol=CHGTOL,
+           pins=PIN_DRIVE):
     """Trim search on two pairs of codes and a check: the first pair, at the
     ends of the line, gives an estimate, a pair on either side of it gives
     the code, and a neighbour is run while the chosen code misses by more
@@ -451,12 +466,12 @@ def search(env, fsig, vpk, folder, extra_codes=(), settle=False, reltol=RELTOL, 
     transient runs in one ngspice session on one expansion of the circuit.
     With SETTLE the chosen code's result also holds settled_x_offset, from a
     transient of X_SETTLE in the same session. RELTOL sets the search's
-    relative tolerance where no reading depends on the code chosen, and
-    CHGTOL its charge tolerance."""
+    relative tolerance where no reading depends on the code chosen, CHGTOL
+    its charge tolerance and PINS the drive of its static pins."""
     results = {}
     folder = Path(folder)
-    with sim.Session(deck(env, fsig, vpk, [], "search", reltol=reltol, chgtol=chgtol), folder,
-                     "frontend_search") as session:
+    text = deck(env, fsig, vpk, [], "search", reltol=reltol, chgtol=chgtol, pins=pins)
+    with sim.Session(text, folder, "frontend_search") as session:
 
         def run(codes, tag):
             codes = [code for code in codes if code not in results]

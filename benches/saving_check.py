@@ -6,6 +6,7 @@
 and the same front-end transient at the trimmed code with and without one
 saving, and prints how far the figures it could move have moved."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -20,24 +21,34 @@ import munas_sim as sim  # noqa: E402
 
 FINGERS = sim.ROOT / "build" / "extracted" / "munas_integrator.spice"
 
+OUTPUT_PINS = [f"code{bit}" for bit in range(12)] + ["done", "no_tone"]
+# controls of the analog blocks: those that set what the integrator and the
+# top plate hold, and those of the CDAC's bits and the comparator
+INTEGRATOR_CONTROLS = ["int_en", "en_clr", "rst_int", "sample", "n2", "n4", "n8"]
+CDAC_CONTROLS = [f"d{bit}" for bit in range(10)] + ["cmp_clk"]
+CONTROLS = INTEGRATOR_CONTROLS + CDAC_CONTROLS
+
 # saving: (deck settings without it, with it, runs it can move)
 SAVINGS = {
     "xtrtol":  ({"xtrtol": None}, {"xtrtol": channel.XTRTOL}, ("conversion",)),
     "bypass":  ({"bypass": False}, {"bypass": True}, ("conversion", "front_end")),
     "fingers": ({"fingers": True}, {"fingers": False}, ("conversion", "front_end")),
-    "pins":    ({"buffered": True}, {"buffered": False}, ("front_end",)),
+    "pins":    ({"pins": "buffer"}, {"pins": "resistor"}, ("front_end",)),
+    "pin_sources": ({"pins": "buffer"}, {"pins": "source"}, ("front_end", "integrating")),
     "reltol":  ({"reltol": None}, {"reltol": 1e-3}, ("conversion", "front_end")),
     "session": ({"session": False}, {"session": True}, ("front_end",)),
     "integrating_reltol": ({"reltol": None}, {"reltol": 1e-3}, ("integrating",)),
     "chgtol": ({"chgtol": None}, {"chgtol": frontend.CHGTOL},
                ("conversion", "front_end", "integrating")),
-    "output_buffers": ({"output_buffers": True}, {"output_buffers": False}, ("conversion",)),
+    "output_buffers": ({"buffered": OUTPUT_PINS + CONTROLS}, {"buffered": CONTROLS},
+                       ("conversion",)),
+    "control_buffers": ({"buffered": CONTROLS}, {"buffered": []}, ("conversion",)),
+    "cdac_buffers": ({"buffered": CONTROLS}, {"buffered": INTEGRATOR_CONTROLS}, ("conversion",)),
     "tstep_0p2": ({"tstep": "0.1n"}, {"tstep": "0.2n"}, ("front_end", "integrating")),
     "tstep_0p5": ({"tstep": "0.1n"}, {"tstep": "0.5n"}, ("front_end", "integrating")),
 }
 DECK_SETTINGS = {"conversion": ("xtrtol", "bypass", "reltol", "chgtol"),
-                 "front_end": ("bypass", "buffered", "reltol", "chgtol", "tstep")}
-OUTPUT_PINS = [f"code{bit}" for bit in range(12)] + ["done", "no_tone"]
+                 "front_end": ("bypass", "pins", "reltol", "chgtol", "tstep")}
 
 
 # ----------------------------------------------------------------------------
@@ -67,18 +78,34 @@ def with_fingers(env, folder):
     return dict(env, netlist=str(path.resolve()))
 
 
-def with_output_buffers(folder):
-    """A copy of the macro's top level whose output pins pass kit buffers,
-    as they did before the saving; returns its path."""
+def with_buffers(folder, buffered):
+    """A copy of the macro's top level in which exactly the logic outputs
+    in BUFFERED pass kit buffers and the bridge drives every other one
+    directly; returns its path."""
     text = (sim.ROOT / "spice" / "munas.spice").read_text()
-    direct = "+ [" + " ".join(OUTPUT_PINS[:12]) + "\n+ " + " ".join(OUTPUT_PINS[12:]) + " "
-    if text.count(direct) != 1 or text.count(".ends munas") != 1:
-        raise sim.SimulationError("the macro's output pins are not where the check expects them")
-    bridged = "+ [" + " ".join(f"r{index}" for index in range(12)) + "\n+ r12 r13 "
-    buffers = "".join(f"xb{index} r{index} vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2\n"
-                      for index, pin in enumerate(OUTPUT_PINS))
-    text = text.replace(direct, bridged).replace(".ends munas", buffers + ".ends munas")
-    path = Path(folder) / "munas_output_buffers.spice"
+    found = re.search(r"^aout \[[^\]]*\]\s*\n\+ \[([^\]]*)\] munas_logic_out$", text, re.MULTILINE)
+    buffers = re.findall(r"^xb\S* (\S+) vss vss vdd vdd (\S+)\s+sky130_fd_sc_hd__buf_2$", text,
+                         re.MULTILINE)
+    if found is None or text.count(".ends munas") != 1:
+        raise sim.SimulationError("the macro's logic outputs are not where the check expects them")
+    through = dict(buffers)
+    nets = [through.get(word, word) for word in found.group(1).split() if word != "+"]
+    if sorted(nets) != sorted(OUTPUT_PINS + CONTROLS) or not set(buffered) <= set(nets):
+        raise sim.SimulationError("the macro's logic outputs are not the ones the check knows")
+    words, cells = [], ""
+    for index, net in enumerate(nets):
+        if net in buffered:
+            words.append(f"r{index}")
+            cells += f"xb{index} r{index} vss vss vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
+        else:
+            words.append(net)
+    rows = [" ".join(words[row:row + 12]) for row in range(0, len(words), 12)]
+    outputs = "+ [" + "\n+ ".join(rows) + "] munas_logic_out"
+    text = text[:found.start(1) - 3] + outputs + text[found.end():]
+    text = re.sub(r"^xb\S* \S+ vss vss vdd vdd \S+\s+sky130_fd_sc_hd__buf_2\n", "", text,
+                  flags=re.MULTILINE)
+    text = text.replace(".ends munas", cells + ".ends munas")
+    path = Path(folder) / "munas_buffers.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path.resolve()
@@ -93,8 +120,8 @@ def conversion(env, trim, folder, settings):
     fsig, vpk, nsteps = env["fsig"], env["vpk"], int(env["nsteps"])
     vdd = env["vdd"]
     deck_settings = {key: settings[key] for key in DECK_SETTINGS["conversion"] if key in settings}
-    if settings.get("output_buffers"):
-        deck_settings["top"] = with_output_buffers(folder)
+    if "buffered" in settings:
+        deck_settings["top"] = with_buffers(folder, settings["buffered"])
     _, cpu = sim.run_deck(channel.macro_deck(env, fsig, vpk, nsteps, trim, 0, False, tstop=6e-6,
                                              **deck_settings), folder, "conversion")
     time, waves, dones = channel.load(folder, vdd)
@@ -138,6 +165,7 @@ def integrating(env, trim, folder, settings):
     offset mode, from the integrating runs at the trimmed code."""
     run, cpu = frontend.integrating_run(env, env["fsig"], env["vpk"], folder, trim,
                                         reltol=settings.get("reltol"),
+                                        pins=settings.get("pins", frontend.PIN_DRIVE),
                                         chgtol=settings.get("chgtol", frontend.CHGTOL),
                                         tstep=settings.get("tstep", frontend.INTEGRATING_TSTEP))
     gain = (np.mean(run["falls"]) - run["offset_fall"]) / np.mean(run["differences"])

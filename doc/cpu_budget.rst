@@ -182,6 +182,24 @@ time of the run with the saving against the run without it.
        transient at the trimmed code are equal to the last digit
      - one expansion a search in place of three to five (about 20 s each
        on the front end)
+   * - Front-end pins that only hold a level (offset mode, the enables, N
+       select, trim code, and the integrator's clear and reset where they
+       do not step) driven by a DC source on the pin in place of a kit
+       buffer, in the edge bench's trim search and settled-X run only;
+       pins with edges keep their kit buffers (``make saving-check``, entry
+       ``saving_pin_sources``, 2026-12-21)
+     - front end: edges 0.043 ns at ``tt`` (0.023 ns at ``ss_cold``), held
+       difference 0.020% (0.003%), line delay 0.0025 ns (0.0034 ns), X
+       0.007 mV (0.003 mV); integrating runs: gain 0.016% (0.004%), fall a
+       step in offset mode 2.7 uV (2.2 uV), ``vout`` before the first
+       transfer 0.15 uV (1.1 uV). The edge bench at ``ss_cold`` at 15, 17.5
+       and 20 MHz (``signoff sim``, 2026-12-21) kept the trim codes of the
+       third clean-clone CI run (13, 9, 6), ``error_ns`` within
+       0.0002 ns, the settled X within 0.033 mV and the line's step to the
+       last digit
+     - front end 30% less at ``tt``, 34% at ``ss_cold``; integrating runs
+       6% and 19% less; an edge run at ``ss_cold`` 359 to 399 CPU s
+       against 523 to 560 s in that CI run
 
 The model bench no longer runs the integrator's driven steps, whose gain
 it only printed beside the gain from the phase generator's own phases. The
@@ -211,7 +229,28 @@ The savings below were run through the same check and failed it.
      - 15% less CPU and no shift at ``tt``, but at ``ss_cold`` the
        operating point took another path (true gmin stepping), the phase
        generator started in another state and X swung 121 mV, which moved
-       the edges by 0.94 ns.
+       the edges by 0.94 ns. That check ran on the phase generator with
+       delay-gate chains; a DC source on the pin, on the latched
+       generator, passed it (section 2).
+   * - The macro's 18 controls of the analog blocks driven by the logic
+       bridge in place of kit buffers (``saving_control_buffers``), or
+       only its 11 controls of the CDAC's bits and the comparator clock
+       (``saving_cdac_buffers``), 2026-12-21
+     - All 18: 25% less CPU on a conversion at ``tt`` and 22% at
+       ``ss_cold``, the code unchanged, but ``vout`` moved 1.09 mV at
+       ``tt`` (0.59 mV at ``ss_cold``). The 11 of the CDAC and the
+       comparator: 16% and 11% less, ``vout`` moved 0.94 mV at both
+       corners. Both are over the 0.1 mV allowed: the bits step the
+       bottom plates while the top plate tracks ``vout``, and their edges
+       set what it holds. The buffers stay.
+   * - DC sources on the static pins of the channel, model and mismatch
+       benches' front-end decks (``saving_pin_sources``, 2026-12-21)
+     - The check passed (section 2), but the channel bench at ``ss_cold``,
+       100 mV and 20 MHz then trimmed to code 5 in place of 6 and read
+       -3.03% against -1.97%, and the mismatch seeds drew other front-end
+       devices, of which 14 of 20 read within 3% against 19 of 20 on the
+       draw of the CI run (failure note 5.24). Not used there; the edge
+       bench takes it.
    * - Relative tolerance 1e-3 for the trim search
      - The front-end transient at the trimmed code took 31 to 35% less CPU
        and moved its edges by up to 0.075 ns, the held difference by

@@ -588,6 +588,27 @@ by an inverter. The scratch decks named below drive the line and
    names ``make logic`` (unit test in ``tests/test_munas_sim.py``); the
    deck text is otherwise unchanged.
 
+5.24 Static pins as DC sources: a trim flip and other mismatch dice
+   DC sources on the front end's static pins in place of kit buffers
+   passed the saving check (edges moved at most 0.043 ns, 30 to 34% less
+   CPU), but two runs of the benches that rely on the trim showed what
+   that check does not (``signoff sim``, 2026-12-21). The channel bench at
+   ``ss_cold``, 100 mV and 20 MHz chose code 5 in place of 6 (sums of
+   squared edge errors 0.368 and 0.372 ns2 against 0.372 and 0.356 with
+   the buffers) and read -3.03%, over the 3% of ``code_100mv_20mhz``,
+   against -1.97% at code 6 in the third clean-clone CI run. And the
+   twelve buffers come before the timing path in the deck, so every
+   mismatch seed drew other values for the front end's devices (the
+   comparator's own deck drew the same: -36.7 to 29.7 mV): 14 of the 20
+   new samples read within 3% (-4.53 to +0.84%, six misses, trim codes 4
+   to 6), against 19 of 20 (-3.24 to -1.38%) on the draw of the CI run.
+   Both are samples of the same design. The trim's near tie at
+   ``ss_cold`` and the spread of the mismatch samples are the slow-corner
+   faults of the design review (DR-25), not of the saving; until they are
+   mended, the channel, model and mismatch benches keep the buffers, and
+   only the edge bench, whose rows are the edges themselves, takes the
+   sources.
+
 6 CDAC and comparator bench
 ===========================
 

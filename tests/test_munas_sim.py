@@ -278,3 +278,42 @@ def test_macro_deck_refuses_a_missing_logic_model(monkeypatch, tmp_path):
     env = {"vdd": 1.8, "vref": 1.0, "ibias": 1e-5, "header": "h", "netlist": "n"}
     with pytest.raises(channel.sim.SimulationError, match="make logic"):
         channel.macro_deck(env, 20e6, 0.1, 8, 16, 160, False)
+
+
+# ----------------------------------------------------------------------------
+# pin drives and the macro's buffers
+# ----------------------------------------------------------------------------
+def test_static_source_drives():
+    assert frontend.static_source("a", "n", 0, "source") == "va n 0 0\n"
+    assert "r" + "a n_s n 1k" in frontend.static_source("a", "n", 0, "resistor")
+    assert "sky130_fd_sc_hd__buf_2" in frontend.static_source("a", "n", 0)
+    with pytest.raises(sim.SimulationError):
+        frontend.static_source("a", "n", 0, "nokit")
+
+
+def test_edge_deck_drives_its_static_pins_by_sources():
+    env = {"vdd": 1.8, "vref": 1.0, "ibias": 1e-5, "header": "h", "netlist": "n"}
+    text = frontend.deck(env, 20e6, 0.1, [16], "t", pins=frontend.EDGE_PIN_DRIVE)
+    assert "vtrim0 trim0 0 0" in text
+    assert text.count("sky130_fd_sc_hd__buf_2") == 1
+    assert "xbrst rst_s 0 0 vdd vdd rst_n" in text
+    assert frontend.deck(env, 20e6, 0.1, [16], "t").count("sky130_fd_sc_hd__buf_2") == 14
+
+
+def test_macro_buffers_rebuilt_as_in_the_top_level(tmp_path):
+    """The check's copy with every control buffered is the top level as
+    committed, net for net."""
+    import re
+    import saving_check
+    path = saving_check.with_buffers(tmp_path, saving_check.CONTROLS)
+
+    def wiring(text):
+        found = re.search(r"^aout \[[^\]]*\]\s*\n\+ \[([^\]]*)\]", text, re.MULTILINE)
+        through = dict(re.findall(r"^xb\S* (\S+) vss vss vdd vdd (\S+)", text, re.MULTILINE))
+        return [through.get(word, word) for word in found.group(1).split() if word != "+"], \
+            sorted(through.values())
+
+    committed = (sim.ROOT / "spice" / "munas.spice").read_text()
+    assert wiring(path.read_text()) == wiring(committed)
+    bare = saving_check.with_buffers(tmp_path / "bare", []).read_text()
+    assert "sky130_fd_sc_hd__buf_2" not in bare

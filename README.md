@@ -74,7 +74,7 @@ The integrator and its OTA are drawn by `layout/munas_integrator.tcl` in Magic (
 
 The channel model is `model/`, and its bench `model` runs the blocks at a corner, builds the model from them, runs the tester's trim procedure on it and sets its code against one conversion of the whole macro on transistors (`signoff sim signoff/munas.toml model --corner tt`, about 15 CPU minutes). The control logic's self-checking testbench and reset test run with `make logic-bench`, and its OpenROAD flow with `make logic-flow` (about 3 minutes on 2 cores). `make datasheet-plots` redraws the datasheet's plots from a sign-off run's folders.
 
-Each simulation saving that the channel benches rely on is checked by `make saving-check` (`benches/saving_check.py`), which at 100 mV and 20 MHz at `tt` and `ss_cold` runs one conversion of the whole macro and one front-end transient at the trimmed code with and without the saving and prints how far `vout`, the `vin` amplitude, the edges and the held X difference moved. The savings are `xtrtol = 7`, the merged fingers, one ngspice session for each trim search, a relative tolerance of 1e-3 for the edge bench's trim search, a charge tolerance of 2e-14 C for the other trim searches and the integrating runs, and the macro's output pins driven by the logic bridge without kit buffers; device bypass, DC pins through 1 kOhm, a relative tolerance of 1e-3 for the other trim searches, the integrating runs or the macro, the charge tolerance for the macro and a larger step for the trim searches and integrating runs are in the check too, and are not used (`doc/cpu_budget.rst`).
+Each simulation saving that the channel benches rely on is checked by `make saving-check` (`benches/saving_check.py`), which at 100 mV and 20 MHz at `tt` and `ss_cold` runs one conversion of the whole macro and one front-end transient at the trimmed code with and without the saving and prints how far `vout`, the `vin` amplitude, the edges and the held X difference moved. The savings are `xtrtol = 7`, the merged fingers, one ngspice session for each trim search, a relative tolerance of 1e-3 for the edge bench's trim search, a charge tolerance of 2e-14 C for the other trim searches and the integrating runs, the macro's output pins driven by the logic bridge without kit buffers, and DC sources on the static pins of the edge bench's decks; device bypass, DC pins through 1 kOhm, DC sources on the static pins of the other benches, the macro's controls without kit buffers, a relative tolerance of 1e-3 for the other trim searches, the integrating runs or the macro, the charge tolerance for the macro and a larger step for the trim searches and integrating runs are in the check too, and are not used (CPU budget, sections 2 and 3).
 
 Build everything from source and run the checks, as CI does:
 
