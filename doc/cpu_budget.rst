@@ -382,3 +382,49 @@ the 120 minutes after which nothing lands, over the 70 of the plan. The
 run's CPU divided over 8 cores is 82 minutes; the other 20 come from the
 order of the runs, which puts the power bench (1107 s alone) after every
 large run, and from the faults, which follow the last run.
+
+A fourth clean-clone ``.ci/run`` was made on 2026-12-21, started at 21:52,
+with the edge bench's static pins driven by DC sources (section 2) and no
+other change to any deck; every other bench's figures equal the third
+run's to the last digit. It ended SIGNOFF OPEN on the three X offset rows
+alone, as the third, and SIGNOFF PASS for the integrator. It took 6029 s of
+wall time (100.5 minutes) and 39055 CPU s: channel 14981 s, mismatch
+10307 s, edge 4275 s (286 to 454 s a run against 441 to 640 s), model
+5290 s, power 1080 s. The channel and mismatch runs took about 8% more CPU
+time than the same decks in the third run (a channel run's tone transient
+7 to 13% more), while the model and power runs took about the same, so the
+machine's speed moved during the run. The edge bench's saving of about
+2300 CPU s went into that: the run's CPU divided over 8 cores is 81
+minutes, the power bench started at about 78 minutes, and the wall time
+fell by 1.5 minutes.
+
+5 What is left for 70 minutes
+=============================
+
+Three findings of 2026-12-21 set what is left.
+
+- The cost grows with the number of transistors in a deck, not with their
+  activity. Device loading takes three quarters of a macro transient (4.6
+  Newton iterations a point, a quarter of the points rejected), and
+  dropping 108 of its 592 transistors (the 18 kit buffers of the controls,
+  quiet most of the time) took 21% off 1 us of the macro at ``tt``
+  (scratch profile); the front end's twelve pin buffers took 30 to 34% off
+  a front-end transient. An absolute current tolerance of 1e-10 A or a
+  voltage tolerance of 1e-5 V moved the macro's cost by under 1%, and
+  KLU, already used, saves a fifth against ngspice's own solver.
+- Every saving that moves the front end's edges by a few hundredths of a
+  nanosecond can flip the near tie of the trim at ``ss_cold`` and 20 MHz,
+  where one code moves the reading by about 1%, and every change to the
+  devices that come before the timing path in a deck redraws the mismatch
+  samples (failure note 5.24). Savings in the channel, model and mismatch
+  benches wait for the slow-corner tracking to be mended (design review
+  record, DR-25), which is what makes the tie matter.
+- The power bench runs last and alone for 15 to 20 minutes. Its operating
+  point with device bypass is false at ``tt`` too, which starts the
+  conversion about 0.8 us late; without bypass in the operating point it
+  converts in 2.29 us in place of 3.17 us but took 1240 against 1002 CPU s
+  in a scratch run (pending ``power-bench-sequence``). A reset pin that
+  starts high and falls after 1 ns, to make the buffer behind it move,
+  gave an operating point drawing 1.3 A and was stopped.
+
+Neither saving on the macro's control buffers passed its check (section 3).

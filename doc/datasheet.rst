@@ -196,9 +196,11 @@ N     15 MHz      20 MHz
 ====  ==========  ==========
 
 The gate-level power bench of the CI run of 2026-12-20 completed one
-conversion at N = 8 and 20 MHz in 2.09 us; in the CI run of 2026-12-21 at
-16:17 it took 3.17 us, and the cause is not found (pending
-``power-bench-sequence``).
+conversion at N = 8 and 20 MHz in 2.09 us; in the CI runs of 2026-12-21 at
+16:17 and 21:52 it took 3.17 us: its operating point, found with device
+bypass, is false, and the logic released its step-domain clear about
+0.8 us late. The same deck with its operating point found without bypass
+converted in 2.29 us (scratch run, pending ``power-bench-sequence``).
 
 4 Electrical characteristics
 ============================
@@ -207,7 +209,11 @@ The figures of sections 4.2 and 4.3 come from the clean-clone CI run of
 2026-12-21 started at 16:17 (the ``signoff run`` of both sign-off
 configurations, 102 minutes of wall time on 8 cores), the first with the
 phase generator's latched X-side drives (Munas design failure notes,
-section 4.11), and from the bench named beside each. Every other figure in
+section 4.11), and from the bench named beside each. The fourth
+clean-clone CI run of that day, started at 21:52, changed only the edge
+bench's decks and gave every other figure again to the last digit; the
+edge bench's figures (``sampling_edge`` and ``x_offset_edge``) come from
+it. Every other figure in
 this section comes from the second clean-clone CI run of 2026-12-20 (89.7
 minutes), made before that change, unless it names its run. The figures of
 sections 4.5 and 4.6 come from the channel model, built from block runs on
@@ -272,7 +278,7 @@ Row                                Limit       Figure (range)             Corner
 ``integrator_settling_extracted``  max 30 ns   29.33 ns (12.16 to 29.33)  ``ss_hot``, N = 1   ``integrator_step``   extracted   met
                                                                                               of the integrator
                                                                                               configuration
-``sampling_edge``                  max 1 ns    0.59 ns (0.31 to 0.59)     ``tt``, 15 MHz      ``edge``              extracted   met
+``sampling_edge``                  max 1 ns    0.57 ns (0.32 to 0.57)     ``tt``, 15 MHz      ``edge``              extracted   met
 ``comparator_noise``               max 0.4 mV  0.26 mV (0.15 to 0.26)     ``ss_hot``          ``comparator_noise``  schematic,  met
                                                                                                                     ``.noise``
 ``supply_power``                   max 6 mW    0.83 mW                    ``tt``, 20 MHz      ``power``             extracted,  met
@@ -337,14 +343,16 @@ quarter LSB over the corners.
 
 The project's own rows, which follow from the design review, are listed
 below. Every row but the ``x_offset`` rows and ``phi2_count`` is a stretch
-row, which is printed and gates nothing.
+row, which is printed and gates nothing. The ``x_offset`` rows come from
+the clean-clone CI run of 2026-12-21 started at 21:52, the others from the
+run that section 4 names.
 
 ==============================  ===========  =========================  ============  ====================  ==========  =======
 Row                             Limit        Figure (range)             Corner        Bench                 Source      Status
 ==============================  ===========  =========================  ============  ====================  ==========  =======
-``x_offset_100mv``              max 2 mV     2.40 mV (1.01 to 2.40)     ``ff_cold``   ``channel``           extracted   missed
-``x_offset_500mv``              max 2 mV     3.04 mV (2.30 to 3.04)     ``ss_cold``   ``channel``           extracted   missed
-``x_offset_edge``               max 2 mV     8.13 mV (0.04 to 8.13)     ``ss_cold``,  ``edge``              extracted   missed
+``x_offset_100mv``              max 2 mV     2.61 mV (1.05 to 2.61)     ``ff_cold``   ``channel``           extracted   missed
+``x_offset_500mv``              max 2 mV     2.82 mV (2.01 to 2.82)     ``ss_cold``   ``channel``           extracted   missed
+``x_offset_edge``               max 2 mV     7.64 mV (0.10 to 7.64)     ``ss_cold``,  ``edge``              extracted   missed
                                                                         20 MHz
 ``phi2_count``                  max 0        0                          all, N = 8    ``channel``           extracted   met
 ``cdac_slope``                  printed      1.50 % (0.78 to 1.50)      ``ff_cold``   ``cdac_transfer``     schematic   printed
@@ -581,7 +589,7 @@ list with its best figure.
      - Best figure
      - Standing
    * - ``x_offset_100mv``, ``x_offset_500mv``, ``x_offset_edge``
-     - 2.61 mV at ``ff_cold``, 2.82 mV at ``ss_cold``, 7.63 mV at
+     - 2.61 mV at ``ff_cold``, 2.82 mV at ``ss_cold``, 7.64 mV at
        ``ss_cold`` and 20 MHz, against 2 mV. The edge bench is within
        0.7 mV at the other corners.
      - Missed after three recorded attempts: NMOS dummies, a larger ``Chp``
@@ -598,10 +606,14 @@ list with its best figure.
        section 4.11), which moved the slow corners about 0.6% towards
        ``tt``. Before them the slow-corner loss set the samples near -2.6%,
        and the edge residual of the tester's trim and the integrator's
-       spread took a quarter of them past 3%.
+       spread took a quarter of them past 3%. The figure holds on one draw
+       of the 20 seeds only: a bench change that came before the timing
+       path in the deck drew other devices for the same seeds, and 14 of 20
+       read within 3% (-4.53 to +0.84%; ``signoff sim``, 2026-12-21, Munas
+       design failure notes, section 5.24).
    * - Channel cost
-     - 1308 to 1888 CPU s a whole-channel run, the longest at ``ff_cold``;
-       CI 102 minutes of wall time on 8 cores.
+     - 1308 to 1888 CPU s a whole-channel run, the longest at ``ff_cold``
+       (16:17 run); CI 100.5 minutes of wall time on 8 cores (21:52 run).
      - Over the 30 minutes a run that the plan allows on this CI machine,
        and CI over its 70 minutes (Munas CPU budget, section 4). The
        channel bench's time-out is 75 minutes until the cost is mended.

@@ -410,10 +410,16 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        2026-12-21 and in the clean-clone CI run of that day at 16:17
        (extracted integrator) ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
        ``mismatch_yield`` was met at 0.95 (19 of 20 samples within 3%,
-       -1.38 to -3.24%). The error budget term by term and a bench of the
-       sampling path's resistance are still to come.
+       -1.38 to -3.24%). That yield holds on one draw only: when the
+       front end's static pins were DC sources, which moved the edges by
+       at most 0.043 ns, the same 20 seeds drew other front-end devices and
+       14 of 20 read within 3% (-4.53 to +0.84%), and the channel bench at
+       ``ss_cold`` took code 5 in place of a near-tied 6 and read -3.03%
+       (``signoff sim`` runs of 2026-12-21, failure note 5.24). The error
+       budget term by term and a bench of the sampling path's resistance
+       are still to come.
      - ``code_100mv_20mhz`` at every corner and ``mismatch_yield``
-       (pending ``slow-corner-loss``).
+       (pending ``slow-corner-loss`` and ``mismatch-yield-redraw``).
    * - DR-26
      - CI took 90 to 94 minutes of wall time on 8 cores against the 120
        after which nothing lands.
@@ -432,7 +438,13 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        X-side drives are now latches held by the vref-side drives in place
        of delay-gate chains (failure note 4.11): the sampling order holds
        by construction, the slow corners read about 0.6% closer to ``tt``,
-       and a front-end transient costs 21 to 29% less.
+       and a front-end transient costs 21 to 29% less. The edge bench's
+       static pins are DC sources (a third off its runs); the other benches
+       keep their buffers, because the same change flipped the trim at
+       ``ss_cold`` and redrew the mismatch samples (failure note 5.24), and
+       the macro keeps its control buffers, without which ``vout`` moved 0.6
+       to 1.1 mV. The clean-clone CI run of 2026-12-21 at 21:52 took 100.5
+       minutes and 39055 CPU s (CPU budget, sections 4 and 5).
      - CI's wall time and each run's CPU time in its report (pending
        ``channel-cost``).
    * - DR-27

@@ -21,7 +21,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, the operation, the trim proc
 
 The table gives every row of the specification with the figure measured so far. The integrator and its OTA are simulated from their extracted layout (capacitance only) in every bench, and the other blocks from their xschem netlists with junction areas and estimated wire loads. A row marked pending stands in `signoff/pending` with its reason.
 
-Every figure below comes from the third `.ci/run` on a clean clone on 2026-12-21, started at 16:17 (the `signoff run` of `signoff/munas.toml`, SIGNOFF OPEN, and of `signoff/integrator.toml`, SIGNOFF PASS, inside it; 102 minutes of wall time on 8 cores), and is the worst over the row's corners, with the margin to the limit.
+Every figure below comes from the fourth `.ci/run` on a clean clone on 2026-12-21, started at 21:52 (the `signoff run` of `signoff/munas.toml`, SIGNOFF OPEN, and of `signoff/integrator.toml`, SIGNOFF PASS, inside it; 100.5 minutes of wall time on 8 cores), and is the worst over the row's corners, with the margin to the limit. Only the edge bench's decks changed since the third run (16:17); every other figure equals that run's.
 
 | Row | Limit | Value | Margin | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the third `.ci/run` on a clean clone on 2026-12-21
 | `mismatch_yield` | at least 0.95 | 0.95 | 0 | ss_cold, 20 seeds | model on block runs | met, 19 of 20 samples within 3 % (-1.38 to -3.24 %) |
 | `integrator_settling` | at most 30 ns | 29.2 ns | 0.8 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.2 to 29.2 ns) |
 | `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS) |
-| `sampling_edge` | at most 1 ns | 0.59 ns | 0.41 ns | tt, 15 MHz | extracted integrator | met (0.31 to 0.59 ns) |
+| `sampling_edge` | at most 1 ns | 0.57 ns | 0.43 ns | tt, 15 MHz | extracted integrator | met (0.32 to 0.57 ns) |
 | `comparator_noise` | at most 0.4 mV | 0.26 mV | 0.14 mV | ss_hot | schematic, `.noise` estimate | met (0.15 to 0.26 mV) |
 | `adc_enob` | at least 8.7 bit | 9.54 bit | 0.84 bit | ss_hot, 20 seeds | model on block runs, comparator noise a `.noise` estimate | met (9.54 to 9.83 bit) |
 | `supply_power` | at most 6 mW | 0.83 mW | 5.17 mW | tt, 20 MHz | extracted integrator, logic as kit gates | met |
@@ -47,7 +47,7 @@ Every figure below comes from the third `.ci/run` on a clean clone on 2026-12-21
 | `phi2_count` (project) | 0 | 0 | | every corner, N = 8 | extracted integrator | met |
 | `x_offset_100mv` (project) | at most 2 mV | 2.61 mV | | ff_cold | extracted integrator | missed (1.05 to 2.61 mV), pending |
 | `x_offset_500mv` (project) | at most 2 mV | 2.82 mV | | ss_cold | extracted integrator | missed (2.01 to 2.82 mV), pending |
-| `x_offset_edge` (project) | at most 2 mV | 7.63 mV | | ss_cold, 20 MHz | extracted integrator | missed (0.10 to 7.63 mV, over 2 mV only at ss_cold), pending |
+| `x_offset_edge` (project) | at most 2 mV | 7.64 mV | | ss_cold, 20 MHz | extracted integrator | missed (0.10 to 7.64 mV, over 2 mV only at ss_cold), pending |
 | `cdac_slope` (project, stretch) | printed | 1.50 % | | ff_cold | schematic | printed (0.78 to 1.50 %) |
 | `cdac_dnl` (project, stretch) | at most 0.5 LSB | 0.14 LSB | | ff_cold, 20 seeds | schematic, mismatch | met (0.03 to 0.14 LSB) |
 | `squarer_spread` (project, stretch) | printed | 0.97 ns | | ss_cold, 20 MHz | schematic | printed, over the 0.5 ns of the plan at the ss corners and at ff_cold at 15 MHz |
@@ -56,7 +56,7 @@ Every figure below comes from the third `.ci/run` on a clean clone on 2026-12-21
 | `delay_rise_fall`, `delay_nonlinearity` (project, stretch) | printed | 0.085 and 0.027 ns | | ff_cold, ss_cold | schematic | printed |
 | `mismatch_*` (project, stretch) | printed | integrator gain +1.71 to +2.65 % against the drawn `Cs/Ci`, integrator offset -15.6 to +35.5 mV | | ss_cold, 20 seeds | extracted integrator, mismatch | printed |
 
-The channel rows are met at every corner, and the channel model agrees with the transistors within 0.98 % of reading at every corner. Each X-side drive of the phase generator is a latch held by its vref-side drive, in place of three delay gates (design failure notes, 4.11): the sampling order holds by construction, the X side tracks from the start of its pulse, and the slow corners read 100 mV at 20 MHz about 0.6 % closer to `tt` than before (`ss_cold` -1.97 % against -2.61 %). `mismatch_yield` is met with no margin, 19 of 20 samples within 3 %. The slow corners still read lower than `tt` (+0.34 %), because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 7.6 mV at `ss_cold` after three attempts, and a whole channel run costs more than the 30 CPU minutes that the plan allows (`channel-cost`).
+The channel rows are met at every corner, and the channel model agrees with the transistors within 0.98 % of reading at every corner. Each X-side drive of the phase generator is a latch held by its vref-side drive, in place of three delay gates (design failure notes, 4.11): the sampling order holds by construction, the X side tracks from the start of its pulse, and the slow corners read 100 mV at 20 MHz about 0.6 % closer to `tt` than before (`ss_cold` -1.97 % against -2.61 %). `mismatch_yield` is met with no margin, 19 of 20 samples within 3 %, and on this draw only: when a bench change redrew the front end's devices for the same 20 seeds, 14 of 20 read within 3 % (-4.53 to +0.84 %; design failure notes, 5.24; `mismatch-yield-redraw`). The slow corners still read lower than `tt` (+0.34 %), because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 7.6 mV at `ss_cold` after three attempts, and CI takes 100 minutes against the 70 that the plan allows (`channel-cost`).
 
 The output `code[11:0]` carries the code in quarter LSBs: the raw code times four minus the stored `offset_code`, clipped at 0.
 
