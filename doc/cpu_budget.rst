@@ -408,8 +408,8 @@ Three findings of 2026-12-21 set what is left.
   Newton iterations a point, a quarter of the points rejected), and
   dropping 108 of its 592 transistors (the 18 kit buffers of the controls,
   quiet most of the time) took 21% off 1 us of the macro at ``tt``
-  (scratch profile); the front end's twelve pin buffers took 30 to 34% off
-  a front-end transient. An absolute current tolerance of 1e-10 A or a
+  (scratch profile), and dropping the thirteen buffers of the front end's
+  static pins took 30 to 34% off a front-end transient. An absolute current tolerance of 1e-10 A or a
   voltage tolerance of 1e-5 V moved the macro's cost by under 1%, and
   KLU, already used, saves a fifth against ngspice's own solver.
 - Every saving that moves the front end's edges by a few hundredths of a

@@ -597,12 +597,20 @@ by an inverter. The scratch decks named below drive the line and
    squared edge errors 0.368 and 0.372 ns2 against 0.372 and 0.356 with
    the buffers) and read -3.03%, over the 3% of ``code_100mv_20mhz``,
    against -1.97% at code 6 in the third clean-clone CI run. And the
-   twelve buffers come before the timing path in the deck, so every
-   mismatch seed drew other values for the front end's devices (the
-   comparator's own deck drew the same: -36.7 to 29.7 mV): 14 of the 20
-   new samples read within 3% (-4.53 to +0.84%, six misses, trim codes 4
-   to 6), against 19 of 20 (-3.24 to -1.38%) on the draw of the CI run.
-   Both are samples of the same design. The trim's near tie at
+   thirteen buffers of the static pins come before the timing path in the
+   deck, so every mismatch seed drew other values for the front end's
+   devices (the comparator's own deck drew the same: -36.7 to 29.7 mV): 14
+   of the 20 new samples read within 3% (-4.53 to +0.84%, six misses, trim
+   codes 4 to 6), against 19 of 20 (-3.24 to -1.38%) on the draw of the CI
+   run.
+   A scratch deck of sample 1 with the sources on the pins and the thirteen
+   buffers kept before the timing path, driving nets of their own, read
+   code 0's edges within 0.011 ns and its line delay within 0.003 ns of
+   the CI run's sample 1, against 0.51 and 0.52 ns apart with the buffers
+   gone: the pins themselves do not move the samples, the order of the
+   draws does. Both draws are samples of the same design. A deck with its
+   devices under test first would keep its draws through later changes to
+   its pins, at the cost of one redraw. The trim's near tie at
    ``ss_cold`` and the spread of the mismatch samples are the slow-corner
    faults of the design review (DR-25), not of the saving; until they are
    mended, the channel, model and mismatch benches keep the buffers, and
