@@ -78,33 +78,35 @@ def with_fingers(env, folder):
     return dict(env, netlist=str(path.resolve()))
 
 
+LOGIC_OUTPUTS = re.compile(r"^(aout \[[^\]]*\]\s*\n)\+ \[([^\]]*)\] munas_logic_out$", re.MULTILINE)
+KIT_BUFFER = re.compile(r"^xb\S* (\S+) vss vss vdd vdd (\S+)\s+sky130_fd_sc_hd__buf_2\n", re.MULTILINE)
+
+
+def logic_outputs(text):
+    """The match of the bridge's output list in the macro's top level TEXT,
+    and the net that each output reaches, through its kit buffer if any."""
+    found = LOGIC_OUTPUTS.search(text)
+    if found is None or text.count(".ends munas") != 1:
+        raise sim.SimulationError("the macro's logic outputs are not where the check expects them")
+    through = dict(KIT_BUFFER.findall(text))
+    return found, [through.get(word, word) for word in found.group(2).split() if word != "+"]
+
+
 def with_buffers(folder, buffered):
     """A copy of the macro's top level in which exactly the logic outputs
     in BUFFERED pass kit buffers and the bridge drives every other one
     directly; returns its path."""
     text = (sim.ROOT / "spice" / "munas.spice").read_text()
-    found = re.search(r"^aout \[[^\]]*\]\s*\n\+ \[([^\]]*)\] munas_logic_out$", text, re.MULTILINE)
-    buffers = re.findall(r"^xb\S* (\S+) vss vss vdd vdd (\S+)\s+sky130_fd_sc_hd__buf_2$", text,
-                         re.MULTILINE)
-    if found is None or text.count(".ends munas") != 1:
-        raise sim.SimulationError("the macro's logic outputs are not where the check expects them")
-    through = dict(buffers)
-    nets = [through.get(word, word) for word in found.group(1).split() if word != "+"]
+    found, nets = logic_outputs(text)
     if sorted(nets) != sorted(OUTPUT_PINS + CONTROLS) or not set(buffered) <= set(nets):
         raise sim.SimulationError("the macro's logic outputs are not the ones the check knows")
-    words, cells = [], ""
-    for index, net in enumerate(nets):
-        if net in buffered:
-            words.append(f"r{index}")
-            cells += f"xb{index} r{index} vss vss vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
-        else:
-            words.append(net)
+    words = [f"r{index}" if net in buffered else net for index, net in enumerate(nets)]
+    cells = "".join(f"xb{index} r{index} vss vss vdd vdd {net} sky130_fd_sc_hd__buf_2\n"
+                    for index, net in enumerate(nets) if net in buffered)
     rows = [" ".join(words[row:row + 12]) for row in range(0, len(words), 12)]
     outputs = "+ [" + "\n+ ".join(rows) + "] munas_logic_out"
-    text = text[:found.start(1) - 3] + outputs + text[found.end():]
-    text = re.sub(r"^xb\S* \S+ vss vss vdd vdd \S+\s+sky130_fd_sc_hd__buf_2\n", "", text,
-                  flags=re.MULTILINE)
-    text = text.replace(".ends munas", cells + ".ends munas")
+    text = text[:found.end(1)] + outputs + text[found.end():]
+    text = KIT_BUFFER.sub("", text).replace(".ends munas", cells + ".ends munas")
     path = Path(folder) / "munas_buffers.spice"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

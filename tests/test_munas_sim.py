@@ -285,10 +285,10 @@ def test_macro_deck_refuses_a_missing_logic_model(monkeypatch, tmp_path):
 # ----------------------------------------------------------------------------
 def test_static_source_drives():
     assert frontend.static_source("a", "n", 0, "source") == "va n 0 0\n"
-    assert "r" + "a n_s n 1k" in frontend.static_source("a", "n", 0, "resistor")
+    assert "ra n_s n 1k" in frontend.static_source("a", "n", 0, "resistor")
     assert "sky130_fd_sc_hd__buf_2" in frontend.static_source("a", "n", 0)
     with pytest.raises(sim.SimulationError):
-        frontend.static_source("a", "n", 0, "nokit")
+        frontend.static_source("a", "n", 0, "floating")
 
 
 def test_edge_deck_drives_its_static_pins_by_sources():
@@ -302,18 +302,14 @@ def test_edge_deck_drives_its_static_pins_by_sources():
 
 def test_macro_buffers_rebuilt_as_in_the_top_level(tmp_path):
     """The check's copy with every control buffered is the top level as
-    committed, net for net."""
-    import re
+    committed, net for net and buffer for buffer."""
     import saving_check
-    path = saving_check.with_buffers(tmp_path, saving_check.CONTROLS)
-
-    def wiring(text):
-        found = re.search(r"^aout \[[^\]]*\]\s*\n\+ \[([^\]]*)\]", text, re.MULTILINE)
-        through = dict(re.findall(r"^xb\S* (\S+) vss vss vdd vdd (\S+)", text, re.MULTILINE))
-        return [through.get(word, word) for word in found.group(1).split() if word != "+"], \
-            sorted(through.values())
-
     committed = (sim.ROOT / "spice" / "munas.spice").read_text()
-    assert wiring(path.read_text()) == wiring(committed)
+    rebuilt = saving_check.with_buffers(tmp_path, saving_check.CONTROLS).read_text()
+    for text in (committed, rebuilt):
+        assert saving_check.logic_outputs(text)[1] == saving_check.logic_outputs(committed)[1]
+    assert sorted(net for _, net in saving_check.KIT_BUFFER.findall(rebuilt)) == \
+        sorted(saving_check.CONTROLS)
     bare = saving_check.with_buffers(tmp_path / "bare", []).read_text()
     assert "sky130_fd_sc_hd__buf_2" not in bare
+    assert saving_check.logic_outputs(bare)[1] == saving_check.logic_outputs(committed)[1]
