@@ -242,7 +242,7 @@ The savings below were run through the same check and failed it.
        comparator: 16% and 11% less, ``vout`` moved 0.94 mV at both
        corners. Both are over the 0.1 mV allowed: the bits step the
        bottom plates while the top plate tracks ``vout``, and their edges
-       set what it holds. The buffers stay.
+       set what it holds. The buffers stay (failure note 5.26).
    * - DC sources on the static pins of the channel, model and mismatch
        benches' front-end decks (``saving_pin_sources``, 2026-12-21)
      - The check passed (section 2), but the channel bench at ``ss_cold``,
@@ -408,7 +408,8 @@ Three findings of 2026-12-21 set what is left.
   Newton iterations a point, a quarter of the points rejected), and
   dropping 108 of its 592 transistors (the 18 kit buffers of the controls,
   quiet most of the time) took 21% off 1 us of the macro at ``tt``
-  (scratch profile), and dropping the thirteen buffers of the front end's
+  (scratch profile of 2026-12-21, integrator from its extracted layout,
+  every other block from its schematic), and dropping the thirteen buffers of the front end's
   static pins took 30 to 34% off a front-end transient. An absolute current tolerance of 1e-10 A or a
   voltage tolerance of 1e-5 V moved the macro's cost by under 1%, and
   KLU, already used, saves a fifth against ngspice's own solver.
@@ -423,7 +424,8 @@ Three findings of 2026-12-21 set what is left.
   point with device bypass is false at ``tt`` too, which starts the
   conversion about 0.8 us late; without bypass in the operating point it
   converts in 2.29 us in place of 3.17 us but took 1240 against 1002 CPU s
-  in a scratch run (pending ``power-bench-sequence``). A reset pin that
+  in a scratch run of 2026-12-21 at ``tt`` (failure note 5.25, pending
+  ``power-bench-sequence``). A reset pin that
   starts high and falls after 1 ns, to make the buffer behind it move,
   gave an operating point drawing 1.3 A and was stopped.
 

@@ -200,7 +200,9 @@ conversion at N = 8 and 20 MHz in 2.09 us; in the CI runs of 2026-12-21 at
 16:17 and 21:52 it took 3.17 us: its operating point, found with device
 bypass, is false, and the logic released its step-domain clear about
 0.8 us late. The same deck with its operating point found without bypass
-converted in 2.29 us (scratch run, pending ``power-bench-sequence``).
+converted in 2.29 us (scratch run of 2026-12-21 at ``tt``, integrator
+from its extracted layout, logic as kit gates; Munas design failure notes,
+section 5.25; pending ``power-bench-sequence``).
 
 4 Electrical characteristics
 ============================
@@ -609,7 +611,8 @@ list with its best figure.
        spread took a quarter of them past 3%. The figure holds on one draw
        of the 20 seeds only: a bench change that came before the timing
        path in the deck drew other devices for the same seeds, and 14 of 20
-       read within 3% (-4.53 to +0.84%; ``signoff sim``, 2026-12-21, Munas
+       read within 3% (-4.53 to +0.84%; channel model on block runs with
+       the extracted integrator, ``signoff sim`` of 2026-12-21; Munas
        design failure notes, section 5.24).
    * - Channel cost
      - 1308 to 1888 CPU s a whole-channel run, the longest at ``ff_cold``

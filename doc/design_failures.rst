@@ -592,7 +592,10 @@ by an inverter. The scratch decks named below drive the line and
    DC sources on the front end's static pins in place of kit buffers
    passed the saving check (edges moved at most 0.043 ns, 30 to 34% less
    CPU), but two runs of the benches that rely on the trim showed what
-   that check does not (``signoff sim``, 2026-12-21). The channel bench at
+   that check does not (``signoff sim``, 2026-12-21, the integrator from
+   its extracted layout and every other block from its schematic; the
+   mismatch figures from the channel model on the block runs). The
+   channel bench at
    ``ss_cold``, 100 mV and 20 MHz chose code 5 in place of 6 (sums of
    squared edge errors 0.368 and 0.372 ns2 against 0.372 and 0.356 with
    the buffers) and read -3.03%, over the 3% of ``code_100mv_20mhz``,
@@ -616,6 +619,33 @@ by an inverter. The scratch decks named below drive the line and
    mended, the channel, model and mismatch benches keep the buffers, and
    only the edge bench, whose rows are the edges themselves, takes the
    sources.
+
+5.25 Power bench's operating point with device bypass at ``tt``
+   The gate-level power bench converted in 3.17 us in the clean-clone CI
+   runs of 2026-12-21 at 16:17 and 21:52, against 2.09 us on 2026-12-20.
+   Scratch runs of its deck at ``tt``, 300 mV and 20 MHz (integrator from
+   its extracted layout, logic as kit gates, every other block from its
+   schematic) showed the logic holding its step-domain clear high until
+   1.09 us. With the operating point found without bypass, the clear fell
+   at 0.29 us and the conversion ended at 2.29 us (0.8289 mW against
+   0.8272 mW), but the run took 1240 CPU s against 1002 s. The gate-level
+   logic alone, with ideal clocks and bypass, released the clear at 0.37 us
+   and integrated 8 steps. So the cause is the operating point with
+   bypass, false at ``tt`` as at ``ss_cold`` (5.20): a reset pin that
+   started high and fell after 1 ns, to make its buffer move, gave an
+   operating point drawing 1.3 A. Not mended; the row's figure is 7 times
+   inside its limit in every run (pending ``power-bench-sequence``).
+
+5.26 Kit buffers of the macro's controls left out
+   Driving the 18 controls of the analog blocks straight from the logic
+   bridge took 22 to 25% off a conversion, but moved ``vout`` held for the
+   CDAC by 1.09 mV at ``tt`` and 0.59 mV at ``ss_cold``; leaving out only
+   the 11 of the CDAC's bits and the comparator clock still moved it
+   0.94 mV (``make saving-check``, entries ``saving_control_buffers`` and
+   ``saving_cdac_buffers``, 2026-12-21, integrator from its extracted
+   layout). The bits step the bottom plates while the top plate tracks
+   ``vout``, so their edges set what it holds; the 200 ps ramps of the
+   bridge are not the kit cell's edges. The buffers stay.
 
 6 CDAC and comparator bench
 ===========================
