@@ -292,7 +292,12 @@ Row                                Limit       Figure (range)             Corner
 =================================  ==========  =========================  ==================  ====================  ==========  =======
 
 The channel rows run at N = 8. ``integrator_settling`` loads the extracted
-integrator with the CDAC's schematic. The same run in the integrator's own
+integrator with the CDAC's schematic. It is the step response with ``vin``
+held and the balance samplers idle during the transfer, read before
+``phi2`` falls. With a tone at ``vin``, ``vout`` also follows the tone and
+the balance samplers' edges during the transfer, so the figure does not
+hold in that form; that part repeats at the same tone phase on every step
+and is included in the channel rows. The same run in the integrator's own
 configuration, which also loads it with the CDAC's schematic, is signed off
 there (SIGNOFF PASS). ``comparator_noise`` and the integrator's hold noise
 are ``.noise`` estimates, because ngspice has no periodic noise analysis and
@@ -459,13 +464,12 @@ bits over the four corners, worst at ``ss_hot``, against the limit of 8.7.
 ``mismatch_yield`` runs the delay line, integrator and comparator of each
 of 20 samples at ``ss_cold``, runs the tester's procedure on the model built
 from them at 100 mV and 20 MHz, and counts the samples within 3% of
-reading. The row is missed, with 15 of 20 samples within (0.75 against
-0.95). The model reads the samples -1.43 to -3.31% (mean -2.59%), as the
-transistors read the nominal corner (-2.61%, section 4.3), and the tester's
-edge residual of 0.13 to 0.90 ns and the integrator's spread take five
-samples past 3%. In the same model the worst sample's offset conversion
-reads raw code 1, one code above clipping at 0, because its comparator
-offset (-36.7 mV) nearly uses up the pedestal.
+reading. In the run that section 4 names (clean-clone CI, 2026-12-21,
+16:17), 19 of 20 samples read within 3% (-1.38 to -3.24%). A redraw of the
+same 20 seeds read 14 of 20 (from -4.53 to +0.84%, ``signoff sim`` of
+2026-12-21), so the row is unmet. In the same CI run the worst sample's
+comparator offset (-36.7 mV, section 4.4) leaves its offset conversion at a
+raw code of about 7 of the 40 of the pedestal.
 
 4.7 Control logic
 -----------------
@@ -579,7 +583,7 @@ between ``vin`` and the nominal peak (section 7).
 =============================
 
 The items below are unmet in the CI run of sections 4.2 and 4.3 (2026-12-21,
-16:17), or are figures of the design that fall outside a target of the
+16:17) or in the run that the item names, or are figures of the design that fall outside a target of the
 plan. Each stands in the pending
 list with its best figure.
 
@@ -601,19 +605,16 @@ list with its best figure.
        0.1% of reading at 100 mV. The channel rows are met with these
        offsets in place.
    * - ``mismatch_yield``
-     - 0.95 (19 of 20 samples within 3% at ``ss_cold``, 100 mV and
-       20 MHz, -1.38 to -3.24%) against 0.95; 0.75 in the CI run of
-       2026-12-20, before the phase generator's X-side latches.
-     - Met with no margin since the latches (Munas design failure notes,
-       section 4.11), which moved the slow corners about 0.6% towards
-       ``tt``. Before them the slow-corner loss set the samples near -2.6%,
-       and the edge residual of the tester's trim and the integrator's
-       spread took a quarter of them past 3%. The figure holds on one draw
-       of the 20 seeds only: a bench change that came before the timing
-       path in the deck drew other devices for the same seeds, and 14 of 20
-       read within 3% (-4.53 to +0.84%; channel model on block runs with
-       the extracted integrator, ``signoff sim`` of 2026-12-21; Munas
-       design failure notes, section 5.24).
+     - 0.95 on the CI run's draw (19 of 20 samples within 3% at
+       ``ss_cold``, 100 mV and 20 MHz, -1.38 to -3.24%) against 0.95; 14
+       of 20 on a redraw of the same seeds (-4.53 to +0.84%; channel model
+       on block runs with the extracted integrator, ``signoff sim`` of
+       2026-12-21).
+     - Unmet. A bench change that came before the timing path in the deck
+       drew other devices for the same seeds (Munas design failure notes,
+       section 5.24). The cause is the slow-corner loss below: the nominal
+       corner reads -1.97%, and the edge residual of the tester's trim and
+       the integrator's spread take some samples past 3%.
    * - Channel cost
      - 1308 to 1888 CPU s a whole-channel run, the longest at ``ff_cold``
        (16:17 run); CI 100.5 minutes of wall time on 8 cores (21:52 run).
@@ -621,7 +622,7 @@ list with its best figure.
        and CI over its 70 minutes (Munas CPU budget, section 4). The
        channel bench's time-out is 75 minutes until the cost is mended.
    * - Settling margin
-     - 29.16 ns at ``ss_hot`` against 30 ns.
+     - 29.16 ns at ``ss_hot``, step with ``vin`` held, against 30 ns.
      - Met with 0.84 ns to spare. Wider X-side sampling gates, which would
        mend the slow-corner loss, take it to 30.05 ns.
    * - Slow-corner loss

@@ -409,8 +409,9 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        tracks from the start of its pulse: in ``signoff sim`` runs of
        2026-12-21 and in the clean-clone CI run of that day at 16:17
        (extracted integrator) ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
-       ``mismatch_yield`` was met at 0.95 (19 of 20 samples within 3%,
-       -1.38 to -3.24%). That yield holds on one draw only: when the
+       ``mismatch_yield`` read 0.95 (19 of 20 samples within 3%,
+       -1.38 to -3.24%). That yield holds on one draw only, so the row is
+       unmet: when the
        front end's static pins were DC sources, which moved the edges by
        at most 0.043 ns, the same 20 seeds drew other front-end devices and
        14 of 20 read within 3% (-4.53 to +0.84%), and the channel bench at

@@ -31,9 +31,9 @@ Every figure below comes from the fourth `.ci/run` on a clean clone on 2026-12-2
 | `untrimmed_100mv_20mhz` | printed | 20.0 % | | ss_cold | extracted integrator | stretch (0.15 to 20.0 %) |
 | `untrimmed_500mv_15mhz` | printed | 1.74 % | | ff_cold | extracted integrator | stretch (0.00 to 1.74 %) |
 | `single_trim_27c` | printed | 0.88 % | | ss_cold | model | stretch (0.05 to 0.88 %) |
-| `mismatch_yield` | at least 0.95 | 0.95 | 0 | ss_cold, 20 seeds | model on block runs | met, 19 of 20 samples within 3 % (-1.38 to -3.24 %) |
-| `integrator_settling` | at most 30 ns | 29.2 ns | 0.8 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.2 to 29.2 ns) |
-| `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1 | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS) |
+| `mismatch_yield` | at least 0.95 | 0.95 | | ss_cold, 20 seeds | model on block runs | unmet: 19 of 20 on the CI draw, 14 of 20 on a redraw of the same seeds (pending) |
+| `integrator_settling` | at most 30 ns | 29.2 ns | 0.8 ns | ss_hot, N = 1, step with vin held | extracted integrator, CDAC schematic | met (12.2 to 29.2 ns) |
+| `integrator_settling_extracted` | at most 30 ns | 29.3 ns | 0.7 ns | ss_hot, N = 1, step with vin held | extracted integrator, CDAC schematic | met (12.16 to 29.33 ns; `signoff/integrator.toml` signed off, SIGNOFF PASS) |
 | `sampling_edge` | at most 1 ns | 0.57 ns | 0.43 ns | tt, 15 MHz | extracted integrator | met (0.32 to 0.57 ns) |
 | `comparator_noise` | at most 0.4 mV | 0.26 mV | 0.14 mV | ss_hot | schematic, `.noise` estimate | met (0.15 to 0.26 mV) |
 | `adc_enob` | at least 8.7 bit | 9.54 bit | 0.84 bit | ss_hot, 20 seeds | model on block runs, comparator noise a `.noise` estimate | met (9.54 to 9.83 bit) |
@@ -56,7 +56,7 @@ Every figure below comes from the fourth `.ci/run` on a clean clone on 2026-12-2
 | `delay_rise_fall`, `delay_nonlinearity` (project, stretch) | printed | 0.085 and 0.027 ns | | ff_cold, ss_cold | schematic | printed |
 | `mismatch_*` (project, stretch) | printed | integrator gain +1.71 to +2.65 % against the drawn `Cs/Ci`, integrator offset -15.6 to +35.5 mV | | ss_cold, 20 seeds | extracted integrator, mismatch | printed |
 
-The channel rows are met at every corner, and the channel model agrees with the transistors within 0.98 % of reading at every corner. Each X-side drive of the phase generator is a latch held by its vref-side drive, in place of three delay gates (design failure notes, 4.11): the sampling order holds by construction, the X side tracks from the start of its pulse, and the slow corners read 100 mV at 20 MHz about 0.6 % closer to `tt` than before (`ss_cold` -1.97 % against -2.61 %). `mismatch_yield` is met with no margin, 19 of 20 samples within 3 %, and on this draw only: when a bench change redrew the front end's devices for the same 20 seeds, 14 of 20 read within 3 % (-4.53 to +0.84 %; channel model on block runs with the extracted integrator, `signoff sim` of 2026-12-21; design failure notes, 5.24; `mismatch-yield-redraw`). The slow corners still read lower than `tt` (+0.34 %), because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 7.6 mV at `ss_cold` after three attempts, and CI takes 100 minutes against the 70 that the plan allows (`channel-cost`).
+The channel rows are met at every corner, and the channel model agrees with the transistors within 0.98 % of reading at every corner. Each X-side drive of the phase generator is a latch held by its vref-side drive, in place of three delay gates (design failure notes, 4.11): the sampling order holds by construction, the X side tracks from the start of its pulse, and the slow corners read 100 mV at 20 MHz about 0.6 % closer to `tt` than before (`ss_cold` -1.97 % against -2.61 %). `mismatch_yield` is unmet: 19 of 20 samples read within 3 % (-1.38 to -3.24 %) on the CI run's draw, and when a bench change redrew the front end's devices for the same 20 seeds, 14 of 20 read within 3 % (-4.53 to +0.84 %; channel model on block runs with the extracted integrator, `signoff sim` of 2026-12-21; design failure notes, 5.24; `mismatch-yield-redraw`). The slow corners still read lower than `tt` (+0.34 %), because the X-side sampling gates track slowly at `ss_cold` and wider gates would take the integrator's settling over 30 ns (`signoff/pending`, rows `slow-corner-loss` and `settling-margin`). The mean of X misses its 2 mV rows at up to 7.6 mV at `ss_cold` after three attempts, and CI takes 100 minutes against the 70 that the plan allows (`channel-cost`).
 
 The output `code[11:0]` carries the code in quarter LSBs: the raw code times four minus the stored `offset_code`, clipped at 0.
 
