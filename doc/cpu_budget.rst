@@ -376,8 +376,8 @@ the macro's time steps, was mended after it (section 1).
 
 The third run ended SIGNOFF OPEN for ``signoff/munas.toml``, with the three
 X offset rows failing on the pending list and ``mismatch_yield`` passed at
-0.95 on that run's draw, and SIGNOFF PASS for ``signoff/integrator.toml``. It took 39519 CPU s,
-a fifth less than the second, and 6121 s of wall time on 8 cores: under
+0.95 on that run's draw, and SIGNOFF PASS for ``signoff/integrator.toml``.
+It took 39519 CPU s, a fifth less than the second, and 6121 s of wall time on 8 cores: under
 the 120 minutes after which nothing lands, over the 70 of the plan. The
 run's CPU divided over 8 cores is 82 minutes; the other 20 come from the
 order of the runs, which puts the power bench (1107 s alone) after every

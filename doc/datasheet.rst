@@ -466,10 +466,11 @@ of 20 samples at ``ss_cold``, runs the tester's procedure on the model built
 from them at 100 mV and 20 MHz, and counts the samples within 3% of
 reading. In the run that section 4 names (clean-clone CI, 2026-12-21,
 16:17), 19 of 20 samples read within 3% (-1.38 to -3.24%). A redraw of the
-same 20 seeds read 14 of 20 (from -4.53 to +0.84%, ``signoff sim`` of
+same 20 seeds read 14 of 20 (-4.53 to +0.84%, ``signoff sim`` of
 2026-12-21), so the row is unmet. In the same CI run the worst sample's
 comparator offset (-36.7 mV, section 4.4) leaves its offset conversion at a
-raw code of about 7 of the 40 of the pedestal.
+raw code of about 7 of the 40-LSB pedestal (pending
+``comparator-offset-pedestal``).
 
 4.7 Control logic
 -----------------
@@ -583,9 +584,9 @@ between ``vin`` and the nominal peak (section 7).
 =============================
 
 The items below are unmet in the CI run of sections 4.2 and 4.3 (2026-12-21,
-16:17) or in the run that the item names, or are figures of the design that fall outside a target of the
-plan. Each stands in the pending
-list with its best figure.
+16:17) or in the run that the item names, or are figures of the design that
+fall outside a target of the plan. Each stands in the pending list with its
+best figure.
 
 .. list-table::
    :header-rows: 1

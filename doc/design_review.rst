@@ -411,9 +411,9 @@ listed in ``signoff/pending`` and belong to the work on the slow corners
        (extracted integrator) ``ss_cold`` read -1.97% and ``ss_hot`` -1.84%, and
        ``mismatch_yield`` read 0.95 (19 of 20 samples within 3%,
        -1.38 to -3.24%). That yield holds on one draw only, so the row is
-       unmet: when the
-       front end's static pins were DC sources, which moved the edges by
-       at most 0.043 ns, the same 20 seeds drew other front-end devices and
+       unmet: when the front end's static pins were DC sources, which
+       moved the edges by at most 0.043 ns, the same 20 seeds drew other
+       front-end devices and
        14 of 20 read within 3% (-4.53 to +0.84%), and the channel bench at
        ``ss_cold`` took code 5 in place of a near-tied 6 and read -3.03%
        (``signoff sim`` runs of 2026-12-21, failure note 5.24). The error
